@@ -1,0 +1,42 @@
+sweptcharge time walk from 800 e- to 8 ke-
+.include circuits/csa_core.spice
+.include circuits/sweptcharge.spice
+.include benches/fixture.spice
+xdut in hit vth inj_en inj_hi inj_lo ibias vdd 0 sweptcharge
+.option method=gear reltol=1e-5
+
+.control
+save v(xdut.out) v(in) v(hit)
+
+* threshold 400 e- above this corner's baseline
+alterparam qdet=0
+reset
+tran 1n 600n
+meas tran rest avg v(xdut.out) from=300n to=590n
+set baseline = "$&rest"
+alterparam qdet=1630
+alterparam tdet=300n
+reset
+tran 0.1n 1u 0 1n
+meas tran top max v(xdut.out) from=300n to=900n
+let vth = $baseline + 400*(top - $baseline)/1630
+set threshold = "$&vth"
+alterparam vth_set = $threshold
+alterparam vth_end = $threshold
+echo "threshold $threshold" > walk_scalars.txt
+echo "start 300e-9" >> walk_scalars.txt
+let supply = v(vdd)[0]
+echo "vdd $&supply" >> walk_scalars.txt
+
+set wr_singlescale
+set wr_vecnames
+alterparam qdet=800
+reset
+tran 0.1n 1u 0 1n
+wrdata walk_mip.dat v(hit) v(xdut.out) v(in)
+alterparam qdet=8000
+reset
+tran 0.1n 1u 0 1n
+wrdata walk_big.dat v(hit) v(xdut.out) v(in)
+.endc
+.end
