@@ -1,7 +1,9 @@
 discriminator delay against overdrive
 
+* OUT baseline, threshold 25 mV above
 .param base = 0.60
 .param vthr = {base + 0.025}
+* a tanh edge rises 10-90 % in 2.2 tau
 .param tau = 6.83n
 .param slew = 0.2e6
 
@@ -9,26 +11,28 @@ vsup vdd 0 dc {vdd}
 ibd 0 vbd dc 1u
 xbias vbd vbd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tanh edges of 15 ns (10-90 %) to VTH + 20 mV and VTH + 400 mV, slow falls of 0.2 mV/ns
+* OUT to VTH + 20 mV and to VTH + 400 mV, each falling back at 0.2 mV/ns
 bsig out_src 0 v = {base}
 + + 0.045 * 0.5 * (1 + tanh((time - 1u) / tau)) - min(0.045, uramp(time - 1.3u) * slew)
 + + 0.425 * 0.5 * (1 + tanh((time - 2u) / tau)) - min(0.425, uramp(time - 2.3u) * slew)
+* 25 kOhm stands for the follower output
 rout out_src out 25k
 
-* VTH steps under a quiet OUT give the kickback onto OUT
-vth vth_src 0 pwl(0 {vthr} 5u {vthr} 5.001u {vthr - 0.05} 5.5u {vthr - 0.05} 5.501u {vthr} 6u {vthr})
+* VTH ramps at 1 mV/ns under a quiet OUT, so the glitch on OUT comes from HIT switching
+vth vth_src 0 pwl(0 {vthr} 5u {vthr} 5.05u {vthr - 0.05} 5.5u {vthr - 0.05} 5.55u {vthr} 6u {vthr})
 rth vth_src vth 1k
 chit hit 0 10f
 
 xdisc out vth vbd hit vdd 0 discriminator
 
 .control
-save v(out) v(vth) v(hit) v(vdd)
+save v(out) v(vth) v(vth_src) v(hit) v(vdd)
 tran 0.05n 6u 0 0.1n
 
 let vhalf = v(vdd)[0] / 2
 let failed = 0
 
+* crossings, preset so that a missing one is seen
 let t_in_small = -1
 let t_hit_small = -1
 let t_in_large = -1
@@ -62,7 +66,7 @@ else
   let failed = 1
 end
 
-* one rising edge of HIT per pulse, so the slow fall does not chatter
+* two edges per event, so a chattering slow fall fails
 let high = v(hit) gt vhalf
 let count = length(high)
 let steps = abs(high[1,count-1] - high[0,count-2])
@@ -74,17 +78,17 @@ if hit_edges > 6.5 | hit_edges < 5.5
 end
 
 * kickback, OUT through 25 kOhm and VTH through 1 kOhm
-meas tran out_max max v(out) from=4.9u to=6u
-meas tran out_min min v(out) from=4.9u to=6u
 meas tran out_rest find v(out) at=4.9u
-let kick_out_mv = max(abs(out_max - out_rest), abs(out_min - out_rest)) * 1000
+let out_error = abs(v(out) - out_rest)
+meas tran kick_out max out_error from=4.9u to=6u
+let kick_out_mv = kick_out * 1000
 echo "kick_out_mv = $&kick_out_mv"
-meas tran vth_max max v(vth) from=1.9u to=2.3u
-meas tran vth_min min v(vth) from=1.9u to=2.3u
-meas tran vth_rest find v(vth) at=1.9u
-let kick_vth_mv = max(abs(vth_max - vth_rest), abs(vth_min - vth_rest)) * 1000
+let vth_error = abs(v(vth) - v(vth_src))
+meas tran kick_vth max vth_error from=4.9u to=6u
+let kick_vth_mv = kick_vth * 1000
 echo "kick_vth_mv = $&kick_vth_mv"
 
+* an undefined vector turns any failure above into an ngspice error
 if failed > 0
   let stop = measure_failed
 end

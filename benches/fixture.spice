@@ -1,7 +1,7 @@
 * tester pins of the channel, each through its source impedance
 
 .param vth_set=0.7 vth_end=0.7 tvth=1 tvth_end=2
-.param inj_hi=0.9 inj_lo=0.9 tinj=1 winj=1u pinj=2u ninj=1
+.param inj_hi=0.45 inj_lo=0.45 tinj=1 winj=1u pinj=2u ninj=1
 .param supply_start=1 tsupply=1n
 
 * supply_start=0 ramps the supply up from zero in tsupply

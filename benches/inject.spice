@@ -28,11 +28,12 @@ let supply = v(vdd)[0]
 echo "vdd $&supply" >> inject_scalars.txt
 
 
-* 28.25 mV on the nominal 9.245 fF of the 2 um x 2 um capacitor is 1630 e-;
+* 28.25 mV on the nominal 9.245 fF of the 2 um x 2 um capacitor is 1630 e-, at
+* levels low enough for the switches to settle in nanoseconds at ss_cold;
 * INJ_EN rises at 2 us and falls at 5 us
 alterparam qdet=0
-alterparam inj_hi=0.9
-alterparam inj_lo=0.87175
+alterparam inj_hi=0.45
+alterparam inj_lo=0.42175
 alterparam tinj=2u
 alterparam winj=3u
 alterparam pinj=10u

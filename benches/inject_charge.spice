@@ -1,8 +1,6 @@
 injection charge per edge
 .include circuits/injection.spice
 
-* step worth 1630 e- on the nominal injection capacitor
-.param vstep=28.2m
 .param vhi=0.8 vlo=0.7
 
 vsupply vdd 0 {vdd}
@@ -22,59 +20,124 @@ xinj in en hi lo vdd 0 injection
 
 * charge counter, 1 V per 1000 electrons into IN
 * The current is integrated on a capacitor rather than with integ(), because the capacitor
-* takes the same integration steps as Cinj and so stays exact at every edge.
+* takes the same time steps as Cinj and so keeps the charge of an edge exact.
 fcount count 0 vin 6241.509
 ccount count 0 1p
 rcount count 0 1e15
 
 .control
-let vstep = 29.0m
-set edges = ( rise fall )
-set window_from = ( 95n 595n )
-set window_to = ( 400n 900n )
+* 1630 e- on the typical Cinj of 9.245 fF
+let vstep = 28.24m
+
+* cases: 100 mV, 1630 e- where the switches are weakest, then equal levels over the range
+set case_name = ( cinj step zero zero zero zero )
+set case_kind = ( 1 2 3 3 3 3 )
+set case_lo = ( 0.75 0.82 0.3 0.6 0.9 1.2 )
+set case_dv = ( 0.1 $&vstep 0 0 0 0 )
+
+* edge windows, all inside the 900 ns run
+set edge_name = ( rise fall )
+set edge_from = ( 95n 595n )
+set edge_to = ( 400n 900n )
+set quiet_from = ( 450n 850n )
+set quiet_to = ( 590n 900n )
+
+* A failed measure keeps its old value, so every one starts from a sentinel and is checked.
 set failed = 0
+set q_zero = 0
+set glitch = 0
+set idd = 0
 
-* cases: 100 mV step, 1630 e- step, then equal levels across the tester range
-set case_hi = ( 0.8 0.729 0.3 0.75 1.2 )
-set case_lo = ( 0.7 0.7 0.3 0.75 1.2 )
-set case_name = ( cinj step zero_low zero_mid zero_high )
-
-let q_zero = 0
-let glitch = 0
 let k = 1
-while k <= 5
+while k <= 6
   set name = $case_name[$&k]
-  alterparam vhi = $case_hi[$&k]
-  alterparam vlo = $case_lo[$&k]
+  let kind = $case_kind[$&k]
+  let lo = $case_lo[$&k]
+  let hi = lo + $case_dv[$&k]
+  alterparam vlo = $&lo
+  alterparam vhi = $&hi
   reset
   tran 10p 900n 0 20p
   let qin = 1000*v(count)
 
   let e = 1
   while e <= 2
-    set edge = $edges[$&e]
-    set from = $window_from[$&e]
-    set to = $window_to[$&e]
-    let start = 1e30
-    let stop = 1e30
-    let high = 1e30
-    let low = 1e30
-    meas tran start find qin at=$from
-    meas tran stop find qin at=$to
-    meas tran high max qin from=$from to=$to
-    meas tran low min qin from=$from to=$to
-    if start > 1e29 or stop > 1e29 or high > 1e29 or low > 1e29
-      echo "error: charge of the $edge edge in case $name not measured"
+    set edge = $edge_name[$&e]
+    set from = $edge_from[$&e]
+    set to = $edge_to[$&e]
+    let q_start = 1e30
+    let q_stop = 1e30
+    let q_high = 1e30
+    let q_low = 1e30
+    meas tran q_start find qin at=$from
+    meas tran q_stop find qin at=$to
+    meas tran q_high max qin from=$from to=$to
+    meas tran q_low min qin from=$from to=$to
+    if q_start > 1e29 or q_stop > 1e29 or q_high > 1e29 or q_low > 1e29
+      echo "error: charge of the $edge edge not measured in case $name"
       set failed = 1
     end
-    let charge = stop - start
-    let excursion = max(abs(high - start), abs(low - start))
-    set q_{$name}_{$edge} = "$&charge"
-    set x_{$name}_{$edge} = "$&excursion"
-    echo "case $name $edge: charge $&charge e, excursion $&excursion e"
+    let charge = q_stop - q_start
+    let excursion = max(abs(q_high - q_start), abs(q_low - q_start))
+
+    if kind = 1
+      set cinj_{$edge} = "$&charge"
+    end
+    if kind = 2
+      set step_{$edge} = "$&charge"
+    end
+    if kind = 3
+      let worst = max(abs(charge), $q_zero)
+      set q_zero = "$&worst"
+      let worst = max(excursion, $glitch)
+      set glitch = "$&worst"
+    end
+
+    * settling to 99%, from the middle of the pin's edge
+    if kind = 2 and e = 1
+      let target = q_start + 0.99*charge
+      let t_settle = 1e30
+      meas tran t_settle when qin=target cross=last from=100n to=400n
+      if t_settle > 1e29
+        echo "error: settling of the 1630 e- step not measured"
+        set failed = 1
+      end
+      let settle = (t_settle - 100.25n)*1e9
+      set settle_ns = "$&settle"
+    end
+
+    * supply current at rest after the edge
+    set from = $quiet_from[$&e]
+    set to = $quiet_to[$&e]
+    let i_rest = 1e30
+    meas tran i_rest avg i(vsupply) from=$from to=$to
+    if i_rest > 1e29
+      echo "error: supply current not measured in case $name"
+      set failed = 1
+    end
+    let worst = max(abs(i_rest)*1e9, $idd)
+    set idd = "$&worst"
     let e = e + 1
   end
+
   let k = k + 1
+end
+
+if $failed eq 0
+  let cinj_ff = ($cinj_rise - $cinj_fall)/2*1.602176634e-19/0.1*1e15
+  let q_rise_e = $step_rise
+  let q_fall_e = $step_fall
+  let q_zero_e = $q_zero
+  let glitch_e = $glitch
+  let settle_ns = $settle_ns
+  let idd_na = $idd
+  echo "cinj_ff = $&cinj_ff"
+  echo "q_rise_e = $&q_rise_e"
+  echo "q_fall_e = $&q_fall_e"
+  echo "q_zero_e = $&q_zero_e"
+  echo "glitch_e = $&glitch_e"
+  echo "settle_ns = $&settle_ns"
+  echo "idd_na = $&idd_na"
 end
 .endc
 .end

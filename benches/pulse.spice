@@ -20,7 +20,7 @@ alterparam qdet=1630
 alterparam tdet=300n
 reset
 save v(xdut.out) v(in) v(xdut.xcore.amp) i(vleak)
-tran 0.1n 2.8u 0 1n
+tran 0.1n 6u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata pulse.dat v(xdut.out) v(in) v(xdut.xcore.amp) i(vleak)

@@ -21,10 +21,18 @@ tran 10n 178u 0 20n
 let vhalf = v(vdd)[0] / 2
 let failed = 0
 
+* supply current at rest
+let idd_avg = 1
 meas tran idd_avg avg i(vsup) from=3u to=4u
-let idd_ua = -idd_avg * 1e6
+if idd_avg < 0
+  let idd_ua = -idd_avg * 1e6
+  echo "idd_ua = $&idd_ua"
+else
+  echo "error: no supply current at rest"
+  let failed = 1
+end
 
-* each window must open with HIT low, so a stuck output is caught
+* each ramp must start with HIT low
 meas tran hit_open_low find v(hit) at=6u
 meas tran hit_open_high find v(hit) at=94u
 if hit_open_low > vhalf
@@ -36,7 +44,7 @@ if hit_open_high > vhalf
   let failed = 1
 end
 
-* crossings, preset so a missing one is seen
+* crossings, preset so that a missing one is seen
 let t_up_low = -1
 let t_down_low = -1
 let t_up_high = -1
@@ -64,29 +72,29 @@ else
   let failed = 1
 end
 
-if t_up_low > 0
-  if t_down_low > 0
+if t_down_low > 0
+  if t_up_low > 0
     meas tran v_down_low find v(out_src) at=$&t_down_low
     let hysteresis_mv = (v_up_low - v_down_low) * 1000
     echo "hysteresis_mv = $&hysteresis_mv"
-  else
-    echo "error: no downward trip at 0.55 V"
-    let failed = 1
   end
+else
+  echo "error: no downward trip at 0.55 V"
+  let failed = 1
 end
 
 if t_down_high > 0
-  meas tran v_down_high find v(out_src) at=$&t_down_high
-  let hysteresis_high_mv = (v_up_high - v_down_high) * 1000
-  echo "hysteresis_high_mv = $&hysteresis_high_mv"
+  if t_up_high > 0
+    meas tran v_down_high find v(out_src) at=$&t_down_high
+    let hysteresis_high_mv = (v_up_high - v_down_high) * 1000
+    echo "hysteresis_high_mv = $&hysteresis_high_mv"
+  end
 else
   echo "error: no downward trip at 1.05 V"
   let failed = 1
 end
 
-echo "idd_ua = $&idd_ua"
-
-* an undefined vector stops the run with an error on any failure above
+* an undefined vector turns any failure above into an ngspice error
 if failed > 0
   let stop = measure_failed
 end

@@ -34,7 +34,7 @@ XMREP VFB VFB RG VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=8 ad=2.32 as=2.32 pd=16.
 
 * decoupling, so that the x18 mirror gain passes no reference noise in band
 * and the load's overlap cannot pull VBP while amp swings
-XMCBP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=30 L=20 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XMCBP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMCCAS VSS VCAS VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * estimated wire loads

@@ -10,7 +10,7 @@ XMCAS AMP VCAS CS VSS sky130_fd_pr__nfet_01v8 W=9 L=0.3 nf=9 ad=2.61 as=2.61 pd=
 XMLOAD AMP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
 * band limit, trades rise time against series noise
-XCC AMP VSS sky130_fd_pr__cap_mim_m3_1 W=3 L=3 MF=1
+XCC AMP VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1
 
 * estimated wire loads
 Ccw_in IN VSS 2f
