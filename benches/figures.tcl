@@ -8,19 +8,21 @@ proc scalars {path} {
     if {![file readable $path]} {
         error "$path: missing"
     }
-    set values [dict create]
     set handle [open $path]
-    foreach line [split [read $handle] \n] {
-        if {[string trim $line] eq ""} {
+    set text [read $handle]
+    close $handle
+    set values [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
             continue
         }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            close $handle
+        set value [measure::parse_number [lindex $fields 1]]
+        if {[llength $fields] != 2 || $value eq ""} {
             error "$path: unreadable line '$line'"
         }
-        dict set values [lindex $line 0] [lindex $line 1]
+        dict set values [lindex $fields 0] $value
     }
-    close $handle
     return $values
 }
 
@@ -36,6 +38,10 @@ proc require {values names path} {
 proc baseline {t out in start} {
     set base [measure::window_mean $t $out [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
     set input [measure::window_mean $t $in [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
+    return [list $base [rest_check $base $input]]
+}
+
+proc rest_check {base input} {
     set drop [expr {($base - $input) * 1000.0}]
     if {$base < 0.45 || $base > 0.95} {
         error [format "OUT baseline %.4f V lies outside 0.45 to 0.95 V" $base]
@@ -43,7 +49,7 @@ proc baseline {t out in start} {
     if {$drop < 5.0 || $drop > 60.0} {
         error [format "reset drop OUT - IN of %.2f mV lies outside 5 to 60 mV, so the reset current is off its window" $drop]
     }
-    return [list $base $drop]
+    return $drop
 }
 
 proc leakage {t current start} {
@@ -139,17 +145,27 @@ proc bench_count {directory} {
     set result [measure::hit_windows $edges $starts 1.5e-6]
     set counts [dict get $result counts]
     set pulses [dict get $values pulses]
+
+    # a pulse counts once however many edges it gave; every edge beyond the
+    # first in a window is a false hit, so a double edge cannot hide a miss
     set mip 0
     set ref 0
-    foreach count [lrange $counts 0 [expr {$pulses - 1}]] {
-        incr mip $count
-    }
-    foreach count [lrange $counts $pulses end] {
-        incr ref $count
+    set false [dict get $result false_hits]
+    set index 0
+    foreach count $counts {
+        if {$count > 0} {
+            if {$index < $pulses} {
+                incr mip
+            } else {
+                incr ref
+            }
+            incr false [expr {$count - 1}]
+        }
+        incr index
     }
     measure::figure hits_mip $mip
     measure::figure hits_ref $ref
-    measure::figure false_hits [dict get $result false_hits]
+    measure::figure false_hits $false
     measure::figure threshold_v [dict get $values threshold]
     measure::figure baseline_v $base
 }
@@ -176,11 +192,16 @@ proc bench_noise {directory} {
 }
 
 proc bench_loop {directory} {
+    set values [scalars [file join $directory loop_scalars.txt]]
+    require $values {baseline input} loop_scalars.txt
+    set drop [rest_check [dict get $values baseline] [dict get $values input]]
     set table [measure::read_table [file join $directory loop_gain.dat] {gain_db phase_deg}]
     set frequency [dict get $table frequency]
     set crossings [measure::crossings $frequency [dict get $table gain_db] 0.0 fall]
-    if {[llength $crossings] != 1} {
-        error "loop gain crosses unity [llength $crossings] times"
+    set returns [measure::crossings $frequency [dict get $table gain_db] 0.0 rise]
+    set total [expr {[llength $crossings] + [llength $returns]}]
+    if {$total != 1 || [llength $crossings] != 1} {
+        error "loop gain crosses unity $total times"
     }
     set unity [lindex $crossings 0]
     set phase [measure::value_at $frequency [dict get $table phase_deg] $unity]
@@ -189,6 +210,8 @@ proc bench_loop {directory} {
     measure::figure phase_margin_deg [expr {180.0 + $phase}]
     measure::figure unity_gain_mhz [expr {$unity / 1e6}]
     measure::figure feedback_ff [expr {$feedback * 1e15}]
+    measure::figure baseline_v [dict get $values baseline]
+    measure::figure reset_drop_mv $drop
 }
 
 # the IBIAS reference is counted with the supply, because the channel sinks it
@@ -206,8 +229,9 @@ proc bench_supply {directory} {
     measure::figure hit_at_rest_v $hit
 }
 
-# threshold in electrons that one fixed VTH gives this sample; a trip point
-# below the baseline gives a negative figure
+# threshold in electrons that one fixed VTH gives this sample; a sample that
+# trips above that VTH, so that HIT would sit high at rest, gives a negative
+# figure rather than a failed run
 proc bench_mismatch {directory} {
     set values [scalars [file join $directory mismatch_scalars.txt]]
     require $values {vdd charge start ramp_start fixed_threshold} mismatch_scalars.txt
@@ -250,20 +274,23 @@ proc bench_inject {directory} {
     measure::figure baseline_v $base
 }
 
-if {[llength $argv] != 1} {
-    puts stderr "usage: tclsh benches/figures.tcl BENCH"
-    exit 2
-}
-if {![info exists env(SIGNOFF_DIR)]} {
-    puts stderr "SIGNOFF_DIR is not set"
-    exit 2
-}
-set bench [lindex $argv 0]
-if {[info commands bench_$bench] eq ""} {
-    puts stderr "no figures for bench $bench"
-    exit 2
-}
-if {[catch {bench_$bench $env(SIGNOFF_DIR)} message]} {
-    puts stderr "$bench: $message"
-    exit 1
+# run as a script, not when a test sources the procedures
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh benches/figures.tcl BENCH"
+        exit 2
+    }
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "SIGNOFF_DIR is not set"
+        exit 2
+    }
+    set bench [lindex $argv 0]
+    if {[info commands bench_$bench] eq ""} {
+        puts stderr "no figures for bench $bench"
+        exit 2
+    }
+    if {[catch {bench_$bench $env(SIGNOFF_DIR)} message]} {
+        puts stderr "$bench: $message"
+        exit 1
+    }
 }

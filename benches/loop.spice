@@ -12,6 +12,12 @@ xdiscriminator out vth vbd hit vdd 0 discriminator
 itest in 0 dc 0 ac 0
 
 .control
+op
+let rest = v(out)
+let input = v(in)
+echo "baseline $&rest" > loop_scalars.txt
+echo "input $&input" >> loop_scalars.txt
+
 ac dec 40 10k 1g
 let gain = -v(out)/v(fb)
 let gain_db = real(db(gain))

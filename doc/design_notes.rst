@@ -72,29 +72,131 @@ method with reltol = 1e-5. The input node is a virtual ground that must hold
 to microvolts, and at the default tolerance the tail of the return moved by
 several millivolts between runs.
 
+Noise at the slow and fast corners
+----------------------------------
+
+The first whole-channel run gave 83.0 e- at tt but 91.9 e- at ss_cold,
+92.3 e- at ss_hot and 91.2 e- at ff_hot, against the specification's 90 e-.
+In the first attempt the band-limiting MIM capacitor on ``amp`` grew from
+3 um x 3 um to 3.5 um x 3.5 um, which narrows the noise bandwidth of the
+series sources, and the VBP decoupling grew from W=30 to W=40 at L=20. The
+noise became 79.5 e- at tt and 87.9 e- at ss_hot, the worst corner, while the
+rise time at ss_hot grew from 23.5 ns to 26.2 ns and the walk from 11.6 ns to
+12.5 ns. The margin is 2%, and the layout will add capacitance on IN.
+
+The contributions below come from the same .noise run, each device's
+integrated output noise divided by the channel's gain at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt (e-)
+     - ss_hot (e-)
+   * - Input device, thermal
+     - 48
+     - 51
+   * - Input device, 1/f
+     - 34
+     - 36
+   * - Reset device, shot
+     - 33
+     - 40
+   * - PMOS load
+     - 29
+     - 29
+   * - Bias mirror through VBP
+     - 20
+     - 25
+   * - Detector leakage, shot
+     - 19
+     - 23
+   * - Total
+     - 79.5
+     - 87.9
+
 Reset current over corners
 --------------------------
 
-The saturated reset current follows from the replica as Is, and the excess
-over the 1 nA leakage is Iex = Is - 1 nA. From the replica current in
-schematic runs of the core at each corner (eight fingers carry 8 Is) and the
-drop OUT - IN at rest:
+The excess reset current follows from the drop OUT - IN at rest, because the
+reset device carries exactly the 1 nA leakage there in weak-inversion triode,
+so Iex = 1 nA x exp(-V0/Vt) / (1 - exp(-V0/Vt)). V0 is the ``reset_drop_mv``
+figure of the ``pulse`` bench.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Replica current per finger
-     - OUT - IN at rest
+     - V0 at rest
+     - Iex
+     - Return to 5%
    * - tt
-     - 1.96 nA
      - 22.4 mV
+     - 0.73 nA
+     - 437 ns
    * - ss_cold
-     - 1.71 nA
-     - 21.5 mV
+     - 28.4 mV
+     - 0.42 nA
+     - 775 ns
    * - ss_hot
-     - 1.78 nA
-     - 23.4 mV
+     - 29.1 mV
+     - 0.60 nA
+     - 608 ns
    * - ff_hot
-     - 2.21 nA
-     - 17.0 mV
+     - 19.5 mV
+     - 1.07 nA
+     - 311 ns
+
+Iex at ss_cold lies under the planned window of 0.5 to 1.5 nA. The return
+still meets its limit there, but the mismatch samples at tt already show the
+margin is too thin (see the pending list).
+
+Discriminator
+-------------
+
+A first pair of W=4 L=1 left the tail with 10 mV of drain voltage at 0.55 V
+common mode, because nfet_01v8 needs about 0.6 V of gate drive at ss_cold.
+A wider pair helped but could not cure it. The tail has 0.1 V from a common
+mode of about 0.72 V at ss_cold, which the channel's baseline (0.72 V at
+ss_cold) just reaches. Below that the trip point stays correct and the stage
+is slower.
+
+Width ratios of narrow pfet_01v8 loads gave 12 to 16 mV of hysteresis and an
+offset of the same size, for the same binning reason as in the bias mirror.
+Every ratio is built from equal 0.5 um fingers.
+
+Diode loads feeding a current comparator were fast but gave 7 to 11 mV rms of
+offset, and a plain mirror load gave 4 mV with 8 to 13 ns of walk. The load
+is now seven mirror fingers against eight diode fingers with one diode finger
+on the output, which holds the first stage's gain near 6 and its swing near
+0.15 V.
+
+The hysteresis switch first took its drive from the slow gain-stage output,
+which gave no hysteresis or a negative one, and it sat on the tail side,
+where HIT's falling edge put a 4 mV glitch on OUT. It is now driven from HIT
+and sits on the drain side, so its only glitch comes as HIT rises, in the
+direction of the decision.
+
+A .dc sweep puts the trip point at -3.5 mV against -0.6 mV from slow
+transient ramps, because the comparator is bistable around the trip. Trip
+points come from transient ramps.
+
+Injection
+---------
+
+The first injection switches, transmission gates with their bodies on the
+rails driven by two inverters, gave a glitch of up to 1300 e- with equal
+levels. Channel charge passed from one switch to the other, and the two drive
+phases were 80 ps apart. Even an ideal, perfectly timed drive left 600 to
+930 e- at 0.3 V and 1.2 V. A 100 fF MIM capacitor now holds the bottom plate,
+which divides the switches' channel charge about ten times, and the switch
+wells sit on the tester levels (n-well on INJ_HI, p-well on INJ_LO in deep
+n-well) to lower their on-resistance. The glitch with equal levels is 112 to
+150 e- into an ideal virtual ground. INJ_LO must never exceed INJ_HI by a
+diode drop. Near 0.85 V the switches are weakest, and the 1.63 ke- step took
+45 ns to settle to 1% at ss_cold, so the benches use levels near 0.45 V,
+where it settles in under 5 ns.
+
+Make-before-break switching gave 30 to 60 e- at tt with ideal drives but up
+to 360 e- at ss_cold, and current-starved drivers let the model's channel
+charge push a drive node to 2.8 V. Neither was kept.
