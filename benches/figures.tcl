@@ -60,6 +60,16 @@ proc leakage {t current start} {
     return $leak
 }
 
+# rest level, leakage and peak of a single charge pulse starting at start
+proc response {table start} {
+    set t [dict get $table time]
+    set out [dict get $table v(xdut.out)]
+    lassign [baseline $t $out [dict get $table v(in)] $start] base drop
+    set leak [leakage $t [dict get $table i(vleak)] $start]
+    lassign [measure::peak $t $out $start [expr {$start + 600e-9}]] peak_time top
+    return [dict create t $t out $out base $base drop $drop leak $leak top $top]
+}
+
 proc pulse_data {directory} {
     set values [scalars [file join $directory pulse_scalars.txt]]
     require $values {vdsat vdd charge start} pulse_scalars.txt
@@ -70,12 +80,9 @@ proc pulse_data {directory} {
 
 proc bench_pulse {directory} {
     lassign [pulse_data $directory] values table
-    set t [dict get $table time]
-    set out [dict get $table v(xdut.out)]
     set start [dict get $values start]
-    lassign [baseline $t $out [dict get $table v(in)] $start] base drop
-    set leak [leakage $t [dict get $table i(vleak)] $start]
-    lassign [measure::peak $t $out $start [expr {$start + 600e-9}]] peak_time top
+    set pulse [response $table $start]
+    dict with pulse {}
     lassign [measure::peak $t [dict get $table v(xdut.xcore.amp)] $start [expr {$start + 600e-9}]] amp_time amp_top
     set gain [measure::gain_mv_per_ke [expr {$top - $base}] [dict get $values charge]]
     set rise [expr {[measure::rise_time $t $out $base $top $start] * 1e9}]
@@ -90,12 +97,9 @@ proc bench_pulse {directory} {
 
 proc bench_recovery {directory} {
     lassign [pulse_data $directory] values table
-    set t [dict get $table time]
-    set out [dict get $table v(xdut.out)]
     set start [dict get $values start]
-    lassign [baseline $t $out [dict get $table v(in)] $start] base drop
-    leakage $t [dict get $table i(vleak)] $start
-    lassign [measure::peak $t $out $start [expr {$start + 600e-9}]] peak_time top
+    set pulse [response $table $start]
+    dict with pulse {}
     set back [measure::return_time $t $out $base [expr {$top - $base}] 0.05 $start]
     measure::figure return_ns [expr {$back * 1e9}]
     measure::figure baseline_v $base
@@ -175,13 +179,8 @@ proc bench_noise {directory} {
     set values [scalars [file join $directory noise_scalars.txt]]
     require $values {charge start output_noise} noise_scalars.txt
     set table [measure::read_table [file join $directory noise_pulse.dat] {v(xdut.out) v(in) i(vleak)}]
-    set t [dict get $table time]
-    set out [dict get $table v(xdut.out)]
-    set start [dict get $values start]
-    lassign [baseline $t $out [dict get $table v(in)] $start] base drop
-    leakage $t [dict get $table i(vleak)] $start
-    lassign [measure::peak $t $out $start [expr {$start + 600e-9}]] peak_time top
-    set gain [measure::gain_mv_per_ke [expr {$top - $base}] [dict get $values charge]]
+    set pulse [response $table [dict get $values start]]
+    set gain [measure::gain_mv_per_ke [expr {[dict get $pulse top] - [dict get $pulse base]}] [dict get $values charge]]
     set noise [dict get $values output_noise]
     if {$noise <= 0} {
         error "output noise $noise V is not positive"
@@ -189,6 +188,7 @@ proc bench_noise {directory} {
     measure::figure enc_e [expr {$noise * 1e6 / $gain}]
     measure::figure output_noise_uv [expr {$noise * 1e6}]
     measure::figure gain_mv_per_ke $gain
+    measure::figure baseline_v [dict get $pulse base]
 }
 
 proc bench_loop {directory} {
@@ -235,13 +235,10 @@ proc bench_supply {directory} {
 proc bench_mismatch {directory} {
     set values [scalars [file join $directory mismatch_scalars.txt]]
     require $values {vdd charge start ramp_start fixed_threshold} mismatch_scalars.txt
-    set pulse [measure::read_table [file join $directory mismatch_pulse.dat] {v(xdut.out) v(in) i(vleak)}]
-    set t [dict get $pulse time]
-    set out [dict get $pulse v(xdut.out)]
+    set table [measure::read_table [file join $directory mismatch_pulse.dat] {v(xdut.out) v(in) i(vleak)}]
     set start [dict get $values start]
-    lassign [baseline $t $out [dict get $pulse v(in)] $start] base drop
-    leakage $t [dict get $pulse i(vleak)] $start
-    lassign [measure::peak $t $out $start [expr {$start + 600e-9}]] peak_time top
+    set pulse [response $table $start]
+    dict with pulse {}
     set back [measure::return_time $t $out $base [expr {$top - $base}] 0.05 $start]
     set volts_per_electron [expr {($top - $base) / [dict get $values charge]}]
 

@@ -5,6 +5,51 @@ Each entry is a failure met while designing, with its cause and its fix.
 Figures come from schematic simulations of the named bench or block at the
 named corner.
 
+Operating point at ss_cold
+--------------------------
+
+The operating point of the channel was checked at ss_cold and 1.62 V before
+the benches were written, and again on the final netlist with VTH at 0.75 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - ss_cold, 1.62 V
+     - tt, 1.8 V
+   * - IN
+     - 0.695 V
+     - 0.662 V
+   * - OUT
+     - 0.723 V
+     - 0.684 V
+   * - amp
+     - 1.273 V
+     - 1.163 V
+   * - cascode source
+     - 0.242 V
+     - 0.237 V
+   * - VCAS
+     - 1.023 V
+     - 0.983 V
+   * - VBP
+     - 0.420 V
+     - 0.648 V
+   * - VFB
+     - 1.271 V
+     - 1.186 V
+   * - input replica (RG)
+     - 0.698 V
+     - 0.663 V
+   * - discriminator tail
+     - 0.102 V
+     - 0.125 V
+
+The load's margin above its saturation voltage at the 1.63 ke- peak is 105 mV
+at ss_cold (``load_headroom_mv`` of the ``pulse`` bench). The input replica
+sits 3.7 mV above IN at ss_cold, which raises the reset current by about 12%
+over its nominal ratio.
+
 Mirror ratios across model bins
 -------------------------------
 

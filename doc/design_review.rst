@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it,
-working concrete cases by hand. A second review of the plan followed with five
-more cases. Each finding is listed with the failing case, its severity, the fix
-and the test or run that covers it. Findings whose covering test does not exist
-yet say so.
+The channel's architecture (sweptcharge architecture) was reviewed before
+design work by concrete cases worked by hand, and a second review of the same
+document added five more cases. Nothing was simulated in either review. Each
+finding is listed with the failing case, its severity, the fix and the test or
+run that covers it. Findings whose covering test does not exist yet say so.
 
 First review
 ------------
@@ -46,7 +46,7 @@ First review
        in the design notes.
    * - R4
      - Recomputed noise is about 84 e- at tt and 95 to 110 e- at ss_hot with
-       the plan's sizes.
+       the first sizes of the architecture.
      - Blocks noise.
      - Current spent at the input device, gate sized against 1/f, budget of
        65 e- at tt and 80 e- at the worst corner.

@@ -505,7 +505,7 @@ namespace eval ::benchfig {
     test noise-1.1 {enc from 3 mV rms over the pulse gain} -body {
         figures noise [noise_folder 3e-3]
     } -match figures -result [list \
-        enc_e [expr {3000 / $gain}] output_noise_uv 3000 gain_mv_per_ke $gain]
+        enc_e [expr {3000 / $gain}] output_noise_uv 3000 gain_mv_per_ke $gain baseline_v 0.68]
 
     test noise-1.2 {zero noise} -body {
         figures noise [noise_folder 0]

@@ -8,6 +8,13 @@ turns every pulse above threshold into a hit. A production test mode steps a
 known charge into the input through a MIM capacitor, so that gain and
 threshold can be screened on every die.
 
+The amplifier follows the small-feedback, continuous-reset front-end of
+Kremastiotis et al., "Design and standalone characterisation of a capacitively
+coupled HV-CMOS sensor chip for the CLIC vertex detector", section 2.2: the
+feedback capacitance is device capacitance (here the gate overlap of an NMOS),
+the buffer sits inside the loop, and an NMOS device resets the input
+continuously and carries the detector's leakage.
+
 ```
                        +-- Cf, NMOS overlap, 2 fF -----------+
                        +-- Mfb, NMOS reset at VFB -----------+
@@ -20,6 +27,25 @@ threshold can be screened on every die.
  csa_core    = csa + csa_feedback + csa_follower + bias_mirror + injection
  sweptcharge = csa_core (FB joined to OUT) + discriminator
 ```
+
+## Ports
+
+| Port | Cell | Direction | Meaning |
+|---|---|---|---|
+| IN | sweptcharge, csa_core | inout | detector electrode, at the input device's VGS (0.62 to 0.70 V) |
+| HIT | sweptcharge | out | high while OUT is above VTH, full CMOS level |
+| VTH | sweptcharge | in | threshold voltage from the tester |
+| INJ_EN | sweptcharge, csa_core | in | a rising edge injects Cinj x (INJ_HI - INJ_LO) of electrons, the falling edge the opposite charge |
+| INJ_HI, INJ_LO | sweptcharge, csa_core | in | injection levels from the tester, 0.3 to 1.2 V, INJ_LO never above INJ_HI by a diode drop |
+| IBIAS | sweptcharge, csa_core | in | 1 uA reference current sunk into the channel |
+| OUT | csa_core | out | follower output, the core's signal output |
+| FB | csa_core | in | output side of the feedback pair, joined to OUT in sweptcharge, where the loop bench opens the loop |
+| VBD | csa_core | out | discriminator bias from the mirror |
+| VDD, VSS | every cell | supply | 1.62 to 1.98 V |
+
+The injection capacitor is 9.245 fF at the typical corner (7.5 fF and 11.2 fF
+at the low and high capacitor corners), so 28.25 mV between INJ_HI and INJ_LO
+injects 1630 e-.
 
 ## Results
 
@@ -45,7 +71,7 @@ over tt, ss_cold, ss_hot and ff_hot. The limits are the specification's.
 The threshold dispersion row is unmet and gates nothing. The return time of
 every mismatch sample is also held to 1000 ns, and two of 30 samples at tt miss
 it (1741 ns at worst), so that row is open in `signoff/pending` with the test
-mode, the model, the sequencer, the layout and three of the planned faults.
+mode, the model, the sequencer, the layout and three further planted faults.
 
 ## Use
 
