@@ -245,3 +245,42 @@ where it settles in under 5 ns.
 Make-before-break switching gave 30 to 60 e- at tt with ideal drives but up
 to 360 e- at ss_cold, and current-starved drivers let the model's channel
 charge push a drive node to 2.8 V. Neither was kept.
+
+Reset current under mismatch
+----------------------------
+
+In the mismatch run at tt (30 samples) the drop OUT - IN at rest spreads from
+14.7 mV to 46.5 mV (sigma 7.3 mV), and the return after 1.63 ke- reaches
+1741 ns in the worst sample. The reset current follows the gate-source
+voltages of the input device against its replica and of the reset device
+against its replica fingers, each through an exponential, so a few
+millivolts of offset move Iex by tens of percent. Three sizings were tried on
+a copy of the netlist, each with the mismatch bench at tt and the pulse,
+noise and loop benches at tt and ff_hot. None was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Drop sigma
+     - Worst return
+     - Side effects
+   * - Reset device W=4 L=1, input replica two fingers
+     - 3.4 mV
+     - 758 ns
+     - Effective feedback 0.98 fF at tt, phase margin 36 deg at ff_hot,
+       noise 107 to 130 e-
+   * - Input replica two fingers (2 uA more supply)
+     - 5.3 mV
+     - 1003 ns
+     - None seen
+   * - Reset device W=2 L=1, input replica two fingers
+     - 4.0 mV
+     - 849 ns
+     - Noise 85.4 e- at tt and 95.8 e- at ff_hot, phase margin 64 deg
+
+A wider reset device brings its own mismatch down, but its negative
+drain-source transcapacitance grows with its width and eats the 2 fF of
+feedback capacitance, which raises the noise past the specification's limit.
+Raising the nominal reset current instead would add shot noise to a noise
+margin of 2%. The sizing has to be settled together with the noise budget.
