@@ -87,9 +87,10 @@ Bias noise through the load mirror
 The first noise run at tt gave 14 mV rms at OUT, of which 11.7 mV came from the
 bias mirror. The load mirrors its reference with a ratio of 18, so the noise
 of the reference diode and of the NMOS that feeds it reaches the load current
-18 times over. A 5 pF PMOS capacitor (W=30 L=20) now decouples VBP to VDD and a
-1 pF NMOS capacitor decouples VCAS, which brought the bias mirror's share
-down to about 1.6 mV.
+18 times over. A 5 pF PMOS capacitor (W=30 L=20) was added from VBP to VDD
+and a 1 pF NMOS capacitor on VCAS, which brought the bias mirror's share down
+to about 1.6 mV. The VBP capacitor later grew to W=40 (see Noise at the slow
+and fast corners).
 
 Relaxation oscillation of the reset loop
 ----------------------------------------
