@@ -8,21 +8,7 @@ xdut in hit vth inj_en inj_hi inj_lo ibias vdd 0 sweptcharge
 .control
 save v(xdut.out) v(in) v(hit)
 
-* threshold 400 e- above this corner's baseline
-alterparam qdet=0
-reset
-tran 1n 600n
-meas tran rest avg v(xdut.out) from=300n to=590n
-set baseline = "$&rest"
-alterparam qdet=1630
-alterparam tdet=300n
-reset
-tran 0.1n 1u 0 1n
-meas tran top max v(xdut.out) from=300n to=900n
-let vth = $baseline + 400*(top - $baseline)/1630
-set threshold = "$&vth"
-alterparam vth_set = $threshold
-alterparam vth_end = $threshold
+source benches/threshold.ngs
 echo "threshold $threshold" > walk_scalars.txt
 echo "start 300e-9" >> walk_scalars.txt
 let supply = v(vdd)[0]

@@ -285,3 +285,31 @@ drain-source transcapacitance grows with its width and eats the 2 fF of
 feedback capacitance, which raises the noise past the specification's limit.
 Raising the nominal reset current instead would add shot noise to a noise
 margin of 2%. The sizing has to be settled together with the noise budget.
+
+Benches and figure script
+-------------------------
+
+The recovery figure first came from a 2.5 us record after the pulse. A reset
+device drawn 50% long returned after 3.4 us at ss_cold, so the figure script
+stopped with no value instead of printing a miss. The record is now 5.7 us
+after the pulse.
+
+The supply bench first left VTH at 0.70 V, which lies under the ss_cold
+baseline of 0.72 V, so the discriminator sat tripped and its current was not
+the idle one. The bench now sets the threshold 400 e- above the corner's
+baseline, as the counting benches do, from one shared control script
+(benches/threshold.ngs).
+
+In the noise bench a save list that narrowed the transient's vectors also
+left the .noise analysis with nothing to store, and ngspice aborted it. The
+noise analysis now runs before the save list.
+
+The tests of the figure script found three faults in it. The hit count summed
+edges over the windows, so a double edge in one window hid a missed pulse in
+another. A pulse now counts once, and every further edge in its window counts
+as a false hit. The loop figure counted only falling unity crossings, so a
+gain that rose through unity again passed. Every crossing now counts, and
+exactly one falling crossing is accepted. The scalar files were parsed as Tcl
+lists with Tcl's number rules, so a stray brace gave an error naming no file
+and a leading zero read as octal. They are now split on white space and read
+as plain decimals.
