@@ -1,16 +1,22 @@
 .subckt csa IN AMP VBP VCAS VDD VSS
 
-* input device, nine fingers of the replica unit, 18 uA for about 330 uS
-XMIN CS IN VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=0.5 nf=9 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* input device, 22 uA for about 400 uS
+XMIN CS IN VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* cascode, nine fingers of the replica unit, l=0.3 for output resistance
-XMCAS AMP VCAS CS VSS sky130_fd_pr__nfet_01v8 W=9 L=0.3 nf=9 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* cascode, l=0.3 for output resistance
+XMCAS AMP VCAS CS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.3 nf=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* load, 18 mirror units, vsd_sat near 0.15 V to fit under amp at 1.62 V
-XMLOAD AMP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=2 nf=18 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* load, 22 mirror units
+* l=4 units run at a larger overdrive than l=2 ones, which lowers the load's
+* transconductance and its noise, and still leaves 110 mV above saturation
+* at the 1.63 ke- peak at ss_cold
+XMLOAD AMP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=44 L=4 nf=22 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
-* band limit, trades rise time against series noise
-XCC AMP VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1
+* band limit, about 35 fF of gate in inversion
+* A gate capacitor follows the transistor corner, so it is larger where the
+* amplifier is fast and smaller where it is slow. That holds the rise time
+* within 20 to 25 ns over the corners and narrows the noise band at ff.
+XCC VSS AMP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 
 * estimated wire loads
 Ccw_in IN VSS 2f

@@ -1,0 +1,35 @@
+.subckt leakage_loop FB RG IN VLN VDD VSS
+
+* leakage source into the input
+* about 1.75 nA at rest, the leakage plus the reset device's reverse current
+XMSRC IN VL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* preset diode, 32 source units at 31 nA
+* With the filter capacitor uncharged the source mirrors this diode at about
+* 2 nA, so the channel works from power-up before the loop has trimmed it.
+* The transconductor's current also flows here, so the diode is kept at about
+* 1 MOhm to hold that proportional kick on VL under a millivolt.
+XMPRE VPRE VPRE VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=32 ad=9.28 as=9.28 pd=66.58 ps=66.58
+XMPSINK VPRE VLN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* loop filter, 0.5 pF
+* Referenced to the preset diode rather than a rail, so VL comes up with the
+* supply at the preset level and the loop only trims it.
+XCL VL VPRE sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
+
+* transconductor, OUT against the reference RG
+* tail near 0.25 nA sets a loop time constant near 100 us and limits the
+* windup on VL during start-up to about 0.5 mV/us
+XMTAIL TAIL VLN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 16 um2 pair and 16 um2 mirror for about 2.5 mV of offset
+XMSENSE VL FB TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMREFIN MIRROR RG TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMMIRD MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMMIRO VL MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* estimated wire loads
+Ccw_vl VL VSS 0.5f
+Ccw_vpre VPRE VSS 0.5f
+Ccw_tail TAIL VSS 0.5f
+Ccw_mirror MIRROR VSS 0.5f
+.ends leakage_loop
