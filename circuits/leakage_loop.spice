@@ -18,8 +18,8 @@ XMPSINK VPRE VLN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=8 ad=2.32 as=2.32 pd
 XCL VL VPRE sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
 
 * transconductor, OUT against the reference RG
-* tail near 0.25 nA sets a loop time constant near 100 us and limits the
-* windup on VL during start-up to about 0.5 mV/us
+* tail of 0.55 to 0.75 nA sets a loop time constant near 50 us and limits
+* the windup on VL during start-up to about 1 mV/us
 XMTAIL TAIL VLN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 16 um2 pair and 16 um2 mirror for about 2.5 mV of offset
 XMSENSE VL FB TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
