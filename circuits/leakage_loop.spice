@@ -21,11 +21,16 @@ XCL VL VPRE sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1
 * tail of 0.55 to 0.75 nA sets a loop time constant near 50 us and limits
 * the windup on VL during start-up to about 1 mV/us
 XMTAIL TAIL VLN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 16 um2 pair and 16 um2 mirror for about 2.5 mV of offset
+* 16 um2 pair for about 1.3 mV of offset
 XMSENSE VL FB TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMREFIN MIRROR RG TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMIRD MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMMIRO VL MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror of 4 um2 units
+* The mirror node starts at VDD and is pulled down by a third of a nanoampere,
+* so its gate area sets how long the loop acts one-sided after power-up.
+* 16 um2 units took over 100 us and let VL run away; 4 um2 units take about
+* 20 us at the cost of about 3 mV of offset.
+XMMIRD MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMMIRO VL MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * estimated wire loads
 Ccw_vl VL VSS 0.5f
