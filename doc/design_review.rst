@@ -3,9 +3,12 @@ Design review
 
 The channel's architecture (sweptcharge architecture) was reviewed before
 design work by concrete cases worked by hand, and a second review of the same
-document added five more cases. Nothing was simulated in either review. Each
-finding is listed with the failing case, its severity, the fix and the test or
-run that covers it. Findings whose covering test does not exist yet say so.
+document added five more cases. The first channel was then reviewed from its
+netlists and runs, the plan's reset change was reviewed by hand, and the reset
+as built (the leakage loop with its reference offset and preset) was reviewed
+by hand from the specification and a description of the change. Each finding
+is listed with the failing case, its severity, the fix and the test or run
+that covers it. Findings whose covering test does not exist yet say so.
 
 First review
 ------------
@@ -75,8 +78,8 @@ First review
        rail while the operating point still converges.
      - Risks every row.
      - Every bench that holds the channel checks the baseline of OUT (0.45 to
-       0.95 V) and the drop OUT - IN (5 to 60 mV) and fails when either lies
-       outside.
+       0.95 V) and the drop OUT - IN (-80 to -10 mV with the leakage loop)
+       and fails when either lies outside.
      - ``pulse``, ``recovery``, ``noise``, ``walk``, ``count``, ``supply``,
        ``inject`` and ``mismatch`` at every corner.
    * - R8
@@ -144,3 +147,179 @@ Second review
        bench that reads the leakage fails unless it is 1 nA within 1%.
      - ``pulse``, ``recovery``, ``noise``, ``supply`` and ``mismatch`` at
        every corner.
+
+Review of the first channel
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Under mismatch 12 of 30 samples at ss_cold, 6 at ss_hot and 2 at tt
+       returned later than 1 us, because the reset current above the
+       leakage followed two replica matches through exponentials.
+     - Blocks a share of untrimmed channels.
+     - Leakage loop: a PMOS source supplies the leakage and the reset
+       device's discharge current equals its replica unit's current.
+     - Project row ``recovery_mismatch`` at tt, ss_cold and ss_hot, 30
+       samples each.
+   * - L2
+     - A slow or off-window mismatch sample ended the run with an error, so
+       the size of the miss was never printed.
+     - Hides how far the design is.
+     - The mismatch record is long enough for the slowest sample, and an
+       off-window sample prints a figure that fails the row.
+     - ``mismatch`` and its figure tests.
+   * - L3
+     - The noise row held by 2% at ss_hot, so the layout's capacitance
+       would break it.
+     - Blocks the noise row on the extracted core.
+     - Schematic noise brought to at most 80.5 e- at every locked corner
+       and 81.1 e- over the crossings (Design notes, Noise with the leakage
+       loop). The layout keeps IN short and away from AMP.
+     - ``noise``, ``pulse`` and ``loop`` on the extracted core at every
+       corner, and on the crossings.
+   * - L4
+     - 0.25 nA more leakage stopped counting at ss_cold.
+     - A real sensor's leakage moves with temperature and dose.
+     - The leakage loop supplies any leakage from zero up at rest.
+     - Project rows on ``count_leak`` (1.5 nA) at every corner.
+   * - L5
+     - Untrimmed thresholds spread with sigma 173 e- at tt, and the
+       mismatch bench kept VTH below the ss_cold baseline.
+     - Stretch row.
+     - The baseline follows the reference replica and the
+       transconductor's offset. The mismatch bench uses the corner's own
+       nominal threshold.
+     - ``threshold_dispersion`` and the project's dispersion row at tt,
+       ss_cold and ss_hot.
+   * - L6
+     - A zero-charge injection edge puts up to 150 e- on IN, so a channel
+       with a low untrimmed threshold counts zero-charge injections.
+     - Blocks the zero-charge screen on real dies.
+     - Less dispersion. Each mismatch sample gets one zero-charge edge pair
+       at the nominal threshold.
+     - Project row ``zero_injection`` at tt, ss_cold and ss_hot.
+   * - L7
+     - False HIT edges while the supply ramps.
+     - The sequencer could count them.
+     - The sequencer counts only after start, and the datasheet gives the
+       settling time.
+     - Not covered yet. The sequencer and the datasheet are not built
+       (signoff/pending).
+   * - L8
+     - After 8 ke- the channel is blind for 1.4 to 2.2 us.
+     - A user needs the dead time.
+     - None in the circuit. The datasheet gives time over threshold and
+       dead time against charge.
+     - Not covered yet. The datasheet is not written (signoff/pending).
+
+Review of the reset change
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A slow leakage loop takes 0.2 to 1 ms to bring its filter node from
+       a rail, while the channel sticks or chatters.
+     - High, blocks start-up.
+     - The filter capacitor is referenced to a preset diode that mirrors
+       the expected source current, so the filter node comes up with the
+       supply at its working level, and the nanoamp bias units are short.
+     - Project rows on ``startup`` at every corner: a 1 us supply ramp,
+       then 16 pulses counted within 50 us.
+   * - P2
+     - Iex follows the sense offset through an exponential, and sensing
+       IN adds capacitance to IN.
+     - Medium.
+     - The transconductor compares FB with the input replica's source RG,
+       never IN. Its pair is 16 um2 a side.
+     - ``recovery_mismatch`` and the dispersion rows at tt, ss_cold and
+       ss_hot.
+   * - P3
+     - Adding the source's shot noise in quadrature predicts a noise miss
+       at ss_hot.
+     - Low.
+     - The parallel term is 2q(2 IL + 2 Iex) over Iex/Vt in both schemes.
+     - ``noise`` at every corner, with each device's share in the design
+       notes.
+   * - P4
+     - The plan ruled out a Krummenacher reset for the wrong reason.
+     - Low.
+     - Reason corrected. Its conductance at rest gives 1.7 times the
+       parallel noise.
+     - None needed.
+
+Review of the leakage loop as built
+-----------------------------------
+
+The reviewer had the specification and a description of the leakage loop as
+first built (reference offset, preset diode, transconductor with 16 um2
+mirror units), worked by hand, and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - After a supply ramp OUT sat 25 mV under its final baseline at tt,
+       which the transconductor's slew alone cannot explain, so 800 e- is
+       missed until the loop has settled. The preset mirror's mismatch
+       (2 units against 32, about 11%) moves the starting level by up to
+       17 mV at 3 sigma.
+     - Blocks counting 800 e- soon after power-up.
+     - Found by simulation: the transconductor's mirror node started at
+       VDD and took over 100 us to come down at a third of a nanoampere,
+       so the sense side alone pulled VL away. The mirror units are now
+       4 um2, and OUT stays within 17 mV of its final baseline from 6 us
+       after the ramp. The datasheet is to give the settling time.
+     - ``startup`` at every corner. Counting 800 e- during start-up and
+       start-up under mismatch are not run yet.
+   * - C2
+     - Start-up with 0, 1.5 or 3 nA of leakage begins 11 to 20 mV off the
+       final baseline, or railed at 3 nA for about 24 us.
+     - Outside the specification's 1 nA condition.
+     - None needed for the specification. The datasheet is to give start-up
+       time against leakage.
+     - Not run yet.
+   * - C3
+     - The transconductor's offset and the reset device against its
+       replica spread Iex from 0.54 to 1.85 nA at 3 sigma and the baseline
+       by 5 mV rms.
+     - Uses most of the return margin and of the dispersion stretch row.
+     - Replica units raised to 1.3 nA. The pair is 16 um2 a side, but the
+       mirror units became 4 um2 for start-up (C1), so the offset grew.
+     - ``recovery_mismatch`` (709 ns worst at ss_cold on the schematic)
+       and the dispersion rows.
+   * - C4
+     - The leakage loop's own stability is never shown, because the loop
+       bench opens it together with the amplifier loop at FB.
+     - Gap in the stability check.
+     - None yet. By hand it crosses at 0.7 to 3.4 kHz with about 80 degrees.
+     - Not covered yet. Listed in signoff/pending with a break at VL.
+   * - C5
+     - The loop holds the mean of OUT, so the baseline falls with rate:
+       1.63 ke- at 1 MHz lowers it 12 mV, and 8 ke- at 200 kHz makes
+       800 e- miss.
+     - No rate row in the specification, sets the count-rate limit.
+     - None in the circuit. The datasheet is to give the baseline shift
+       against rate and charge.
+     - Not covered yet. Comes with the datasheet.
