@@ -8,8 +8,9 @@ named corner.
 Operating point at ss_cold
 --------------------------
 
-The operating point of the channel was checked at ss_cold and 1.62 V before
-the benches were written, and again on the final netlist with VTH at 0.75 V.
+The operating point of the channel with the leakage loop, from an operating
+point run of the schematic (``op`` in the pulse deck's header) at ss_cold and
+tt, with VTH at 0.70 V.
 
 .. list-table::
    :header-rows: 1
@@ -18,37 +19,39 @@ the benches were written, and again on the final netlist with VTH at 0.75 V.
      - ss_cold, 1.62 V
      - tt, 1.8 V
    * - IN
-     - 0.695 V
-     - 0.662 V
+     - 0.699 V
+     - 0.667 V
    * - OUT
-     - 0.723 V
-     - 0.684 V
-   * - amp
-     - 1.273 V
-     - 1.163 V
-   * - cascode source
-     - 0.242 V
-     - 0.237 V
-   * - VCAS
-     - 1.023 V
-     - 0.983 V
-   * - VBP
-     - 0.420 V
-     - 0.648 V
-   * - VFB
-     - 1.271 V
-     - 1.186 V
-   * - input replica (RG)
-     - 0.698 V
      - 0.663 V
-   * - discriminator tail
-     - 0.102 V
-     - 0.125 V
+     - 0.627 V
+   * - amp
+     - 1.211 V
+     - 1.104 V
+   * - cascode source
+     - 0.236 V
+     - 0.231 V
+   * - VCAS
+     - 1.022 V
+     - 0.982 V
+   * - VBP
+     - 0.341 V
+     - 0.565 V
+   * - VFB
+     - 1.217 V
+     - 1.130 V
+   * - input replica (RG)
+     - 0.663 V
+     - 0.627 V
+   * - leakage source gate (VL)
+     - 0.876 V
+     - 1.125 V
+   * - transconductor tail
+     - 0.258 V
+     - 0.272 V
 
-The load's margin above its saturation voltage at the 1.63 ke- peak is 105 mV
-at ss_cold (``load_headroom_mv`` of the ``pulse`` bench). The input replica
-sits 3.7 mV above IN at ss_cold, which raises the reset current by about 12%
-over its nominal ratio.
+The load's margin above its saturation voltage at the 1.63 ke- peak is 112 mV
+at ss_cold (``load_headroom_mv`` of the ``pulse`` bench). OUT sits on RG and
+about 36 mV under IN, which is the reset device's reverse drop at rest.
 
 Mirror ratios across model bins
 -------------------------------
@@ -285,6 +288,246 @@ drain-source transcapacitance grows with its width and eats the 2 fF of
 feedback capacitance, which raises the noise past the specification's limit.
 Raising the nominal reset current instead would add shot noise to a noise
 margin of 2%. The sizing has to be settled together with the noise budget.
+
+Leakage loop
+------------
+
+The reset under mismatch was solved with the slow leakage path of the
+sweptcharge architecture (section Reset after the first channel): a PMOS
+source supplies the detector leakage into IN, and a transconductor holds OUT
+on a reference by trimming that source through a loop filter. Five
+arrangements were simulated before the one in circuits/ was kept. Figures are
+from the ``pulse``, ``noise``, ``loop`` and ``recovery`` benches on copies of
+the schematic, and from the ``mismatch`` bench with 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - Result
+     - Kept
+   * - Reset device at zero drop: OUT held on the replica source at IN's
+       level, replica units at 1 nA
+     - Noise 82.2 e- at tt against 79.5 e- for the first channel. The
+       small-signal feedback fell from 1.98 fF to 1.65 fF (transimpedance
+       at 4 MHz) while the pulse peak stayed at 101 mV.
+     - No
+   * - Reset device shrunk at zero drop
+     - W=0.42 L=0.42 gave 72.4 e- and W=0.5 L=0.5 73.2 e- at tt, but 30
+       samples returned in 112 to 1445 ns and 147 to 1072 ns
+     - No
+   * - Forward drop, OUT nVt ln 2 above the reference from a 2:1 pair
+     - The reset device's rest current exceeded the leakage, the loop
+       railed with the source off, and the channel was the first one again
+     - No
+   * - Reverse drop, OUT nVt ln 3 under the reference from a 3:1 mirror
+     - 76.7 e- at tt and 85.4 e- at ff_hot. The replica ran at 0.24 nA a
+       unit, and its node took over 25 us to charge at power-up.
+     - No
+   * - Reverse drop from the reference: input replica at half the input
+       device's current density, symmetric transconductor
+     - Iex equals the replica unit's current, replica units at 1 to 1.5 nA,
+       noise within 83 e- (see Noise with the leakage loop)
+     - Yes
+
+The zero-drop failure is a property of the model. An operating-point sweep of
+a lone W=1 L=1 reset device with its source at IN's level gives a
+drain-to-source transcapacitance (d Qsource / d Vdrain) of 0.87 fF at zero
+drop, 0.36 fF at +20 mV, 0.14 fF at +40 mV, 0.45 fF at -20 mV and 0.25 fF at
+-40 mV. It subtracts from Cf only in small signal, so the series noise gain
+rose by about 20% with no gain to show for it. The capacitance scales with
+both W and L (W=1 L=0.5 gave 76.0 e-, W=2 L=0.5 82.5 e-, W=0.42 L=1.5 77.9 e-
+and W=0.42 L=3 95.1 e- with 50 degrees of phase margin), while threshold
+mismatch grows fast below 1 um2. Forty seeds of a lone diode-connected device
+at 1 nA gave sigma(VGS) of 15.0 mV at 0.5 x 0.5 um, 5.1 mV at 1 x 1 um,
+8.2 mV at 0.42 x 1.5 um and 1.9 mV at 2 x 2 um. The reset device therefore
+keeps W=1 L=1 and rests at a reverse drop of 35 to 45 mV.
+
+With the reverse drop taken from the reference, the reset device's current is
+Irep [exp((RG - IN)/Vt) - exp((RG - OUT)/Vt)], so at rest it carries about
+0.75 Irep from IN to OUT, and a pulse discharges Cf with exactly Irep above
+that. The input device's mismatch against its replica moves only the rest
+current, and the source supplies whatever the rest current and the leakage
+need.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Replica unit (Iex)
+     - Source current at rest
+     - Return to 5%
+   * - tt
+     - 1.31 nA
+     - 1.91 nA
+     - 383 ns (with 16 units at 1.3 nA)
+   * - ss_cold
+     - 1.17 nA
+     - 1.67 nA
+     - 30 samples within 273 to 675 ns
+   * - ss_hot
+     - 1.21 nA
+     - 1.75 nA
+     - 490 ns
+   * - ff_hot
+     - 1.45 nA
+     - 2.19 nA
+     - 314 ns
+
+Preset diode kick
+-----------------
+
+The first preset diode was one source unit at 1 nA, about 36 MOhm. The
+transconductor's output current flows through the filter capacitor into that
+diode, so a pulse that saturated the transconductor lifted VL by up to 36 mV
+within nanoseconds, the source's current nearly tripled, and OUT undershot
+its baseline by 3 to 8 mV for microseconds. With replica units at 0.5 to
+0.65 nA the return at tt took 1296 to 2104 ns. The diode became 8 and then 32
+units at 31 nA (about 1 MOhm), which brought the return at tt to 407 ns.
+
+Reference filter at ss_hot
+--------------------------
+
+The first reference filter was an nfet W=0.42 L=20 in triode. At ss and
+70 C ngspice found no operating point for the channel (NaN on IBIAS, and a
+lone device failed the same way). The same device at L=4, 8, 10 and 15
+converged at every corner. It is now L=8, about 200 kOhm.
+
+Start-up of the nanoamp nodes
+-----------------------------
+
+After a 1 us supply ramp the first leakage loop settled only after 30 us at
+tt. Its bias node VLN charged 25 gate units of W=1 L=4 from 15.6 nA (about
+20 us), the preset diode sank 8 nA into 8 units, and the replica at 0.24 nA a
+unit charged VFB in about 11 us. The loop-bias units became W=1 L=1, the
+preset diode 32 units at 31 nA, and the replica units carry Iex itself
+(1.3 nA). The channel then reaches its operating point about 8 us after the
+ramp at tt. While OUT sits high during those microseconds the transconductor
+winds VL up. A 1 nA tail into 1 pF left OUT 25 mV under its baseline for tens
+of microseconds, so the tail was cut to a quarter and the filter to 0.5 pF.
+
+A supply ramp run on the kept schematic then showed OUT drifting further down
+for more than 100 us (0.589 V at 120 us against 0.627 V at rest, tt). The
+transconductor's mirror diode (two W=2 L=8 units) starts at VDD and is pulled
+down by only a third of a nanoampere, so for over 100 us the mirror gave no
+current and the sense side alone pulled VL down. The mirror units are now
+single W=1 L=4 devices (4 um2). OUT then stays within 17 mV of its final
+baseline from 6 us after the ramp at tt (14 mV at ss_cold) and settles with
+the loop's time constant of about 50 us. The transconductor's offset grew,
+and the slowest of 30 mismatch samples at ss_cold returned in 709 ns instead
+of 675 ns.
+
+Noise with the leakage loop
+---------------------------
+
+The schematic noise was brought under 83 e- at every corner in these steps,
+each run with ``noise`` and ``pulse`` on a copy of the schematic. The rise
+time is the limit that trades against the series noise, so it is given for
+the slowest corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - ss_hot
+     - ff_hot
+     - Rise at ss_hot
+   * - First channel
+     - 79.5 e-
+     - 87.9 e-
+     - 
+     - 26.2 ns
+   * - Leakage loop at zero drop, reference filter on VBP
+     - 82.2 e-
+     - 
+     - 
+     - 
+   * - Reverse drop of 37 mV, MIM band limit
+     - 76.7 e-
+     - 80.7 e-
+     - 85.4 e-
+     - 25.7 ns
+   * - MOS gate band limit of the same size
+     - 77.2 e-
+     - 82.4 e-
+     - 84.6 e-
+     - 23.6 ns
+   * - MOS band limit W=5
+     - 73.7 e-
+     - 79.6 e-
+     - 80.9 e-
+     - 27.8 ns
+   * - Reverse drop from the reference
+     - 72.4 e-
+     - 79.3 e-
+     - 79.1 e-
+     - 29.2 ns
+   * - PMOS mirror units W=2 L=4, band limit W=3
+     - 
+     - 82.9 e-
+     - 81.7 e-
+     - 26.3 ns
+   * - Input branch 22 uA, band limit W=4
+     - 72.5 e-
+     - 80.5 e-
+     - 79.2 e-
+     - 26.1 ns
+   * - Replica units at 1.3 nA (kept)
+     - 72.8 e-
+     - 80.4 e-
+     - 80.1 e-
+     - 25.0 ns
+
+The MIM band-limit capacitor follows the capacitor corner, which is high at
+the slow corners and low at ff_hot, so the rise time spread from 18.3 ns to
+25.7 ns and the noise band was widest at ff_hot. A gate capacitor follows the
+transistors instead. PMOS mirror units of L=4 run at a larger overdrive than
+L=2 ones and lower the load's noise, but they also raise the open-loop gain,
+which took 0.3 fF out of the effective feedback and slowed the rise, so the
+band limit was made smaller at the same time.
+
+Each device's share of the kept schematic below is its integrated output
+noise from the same .noise run divided by the channel's gain at that corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Input device (of which 1/f)
+     - 57.2 (33.5) e-
+     - 58.6 (37.2) e-
+     - 61.7 (35.5) e-
+     - 62.8 (33.7) e-
+   * - Reset device
+     - 24.9 e-
+     - 26.3 e-
+     - 27.9 e-
+     - 27.7 e-
+   * - PMOS load
+     - 23.8 e-
+     - 23.0 e-
+     - 25.3 e-
+     - 27.3 e-
+   * - Leakage source
+     - 18.9 e-
+     - 20.3 e-
+     - 24.0 e-
+     - 21.3 e-
+   * - Detector leakage
+     - 16.9 e-
+     - 21.1 e-
+     - 20.0 e-
+     - 16.1 e-
+   * - Total
+     - 72.6 e-
+     - 75.8 e-
+     - 80.2 e-
+     - 79.7 e-
 
 Benches and figure script
 -------------------------
