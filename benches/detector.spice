@@ -15,8 +15,10 @@ idet in 0 pulse(0 {qdet*qelectron/tdet_area} {tdet} 0.5n 0.5n 1n {pdet} {ndet})
 idet2 in 0 pulse(0 {qdet2*qelectron/tdet_area} {tdet2} 0.5n 0.5n 1n {pdet2} {ndet2})
 
 * leakage with its shot noise, read as i(vleak)
+* ileak sets the diode's saturation current, which the reverse-biased diode carries.
+.param ileak=1n
 * The diode runs at 27 C at every corner because ngspice clamps EG to at least 0.1 eV,
 * so zeroed temperature terms alone would still move IS by -32% at 0 C and +62% at 70 C.
 vleak in leak 0
 dleak 0 leak detector_leak temp=27
-.model detector_leak d is=1n n=1 rs=0 cjo=0 xti=0 eg=0.1 kf=0
+.model detector_leak d is={ileak} n=1 rs=0 cjo=0 xti=0 eg=0.1 kf=0

@@ -42,20 +42,35 @@ proc baseline {t out in start} {
 }
 
 proc rest_check {base input} {
-    set drop [expr {($base - $input) * 1000.0}]
-    if {$base < 0.45 || $base > 0.95} {
-        error [format "OUT baseline %.4f V lies outside 0.45 to 0.95 V" $base]
+    set problem [rest_window $base $input]
+    if {$problem ne ""} {
+        error $problem
     }
-    if {$drop < 5.0 || $drop > 60.0} {
-        error [format "reset drop OUT - IN of %.2f mV lies outside 5 to 60 mV, so the reset current is off its window" $drop]
-    }
-    return $drop
+    return [expr {($base - $input) * 1000.0}]
 }
 
-proc leakage {t current start} {
+# empty when the rest level lies in its window, else what is wrong with it
+proc rest_window {base input} {
+    set drop [expr {($base - $input) * 1000.0}]
+    if {$base < 0.45 || $base > 0.95} {
+        return [format "OUT baseline %.4f V lies outside 0.45 to 0.95 V" $base]
+    }
+    if {$drop < -80.0 || $drop > -10.0} {
+        return [format "reset drop OUT - IN of %.2f mV lies outside -80 to -10 mV, so the leakage loop is off its range" $drop]
+    }
+    return ""
+}
+
+# mean leakage before start, in nA, held to 1% of the intended current in A
+proc leakage {t current start {intended 1e-9}} {
+    set intended [measure::number intended $intended]
+    if {!($intended > 0)} {
+        error "intended leakage $intended A is not positive"
+    }
     set leak [expr {[measure::window_mean $t $current [expr {$start - 200e-9}] [expr {$start - 10e-9}]] * 1e9}]
-    if {abs($leak - 1.0) > 0.01} {
-        error [format "detector leakage %.4f nA is not 1 nA" $leak]
+    set goal [expr {$intended * 1e9}]
+    if {abs($leak - $goal) > 0.01 * $goal} {
+        error [format "detector leakage %.4f nA is not %.6g nA" $leak $goal]
     }
     return $leak
 }
@@ -132,44 +147,102 @@ proc bench_walk {directory} {
     measure::figure baseline_v $base
 }
 
-proc bench_count {directory} {
-    set values [scalars [file join $directory count_scalars.txt]]
-    require $values {threshold vdd mip_start ref_start period pulses} count_scalars.txt
-    set table [measure::read_table [file join $directory count.dat] {v(hit) v(xdut.out) v(in)}]
-    set t [dict get $table time]
-    set mip_start [dict get $values mip_start]
-    lassign [baseline $t [dict get $table v(xdut.out)] [dict get $table v(in)] $mip_start] base drop
-    set edges [measure::crossings $t [dict get $table v(hit)] [expr {[dict get $values vdd] / 2.0}] rise]
-    set starts {}
-    foreach first [list $mip_start [dict get $values ref_start]] {
-        for {set k 0} {$k < [dict get $values pulses]} {incr k} {
-            lappend starts [expr {$first + $k * [dict get $values period]}]
-        }
-    }
-    set result [measure::hit_windows $edges $starts 1.5e-6]
-    set counts [dict get $result counts]
-    set pulses [dict get $values pulses]
-
-    # a pulse counts once however many edges it gave; every edge beyond the
-    # first in a window is a false hit, so a double edge cannot hide a miss
-    set mip 0
-    set ref 0
+# A pulse counts once however many edges it gave. Every edge beyond the
+# first in a window is a false hit, so a double edge cannot hide a miss.
+proc pulse_hits {edges starts window} {
+    set result [measure::hit_windows $edges $starts $window]
+    set hits {}
     set false [dict get $result false_hits]
-    set index 0
-    foreach count $counts {
-        if {$count > 0} {
-            if {$index < $pulses} {
-                incr mip
-            } else {
-                incr ref
-            }
+    foreach count [dict get $result counts] {
+        lappend hits [expr {$count > 0}]
+        if {$count > 1} {
             incr false [expr {$count - 1}]
         }
-        incr index
     }
-    measure::figure hits_mip $mip
-    measure::figure hits_ref $ref
+    return [list $hits $false]
+}
+
+proc pulse_starts {first period pulses} {
+    if {$pulses != int($pulses) || $pulses < 1} {
+        error "pulse count $pulses is not a whole number of at least 1"
+    }
+    set starts {}
+    for {set k 0} {$k < $pulses} {incr k} {
+        lappend starts [expr {$first + $k * $period}]
+    }
+    return $starts
+}
+
+proc sum {values} {
+    set total 0
+    foreach value $values {
+        incr total $value
+    }
+    return $total
+}
+
+proc bench_count {directory {guarded 1}} {
+    set values [scalars [file join $directory count_scalars.txt]]
+    require $values {threshold vdd leakage mip_start ref_start period pulses} count_scalars.txt
+    set table [measure::read_table [file join $directory count.dat] {v(hit) v(xdut.out) v(in) i(vleak)}]
+    set t [dict get $table time]
+    set mip_start [dict get $values mip_start]
+    set from [expr {$mip_start - 200e-9}]
+    set to [expr {$mip_start - 10e-9}]
+    set base [measure::window_mean $t [dict get $table v(xdut.out)] $from $to]
+    set input [measure::window_mean $t [dict get $table v(in)] $from $to]
+    set problem [rest_window $base $input]
+    if {$guarded && $problem ne ""} {
+        error $problem
+    }
+    set leak [leakage $t [dict get $table i(vleak)] $mip_start [dict get $values leakage]]
+    set edges [measure::crossings $t [dict get $table v(hit)] [expr {[dict get $values vdd] / 2.0}] rise]
+    set period [dict get $values period]
+    set pulses [dict get $values pulses]
+    set starts [concat [pulse_starts $mip_start $period $pulses] \
+        [pulse_starts [dict get $values ref_start] $period $pulses]]
+    set pulses [expr {int($pulses)}]
+    lassign [pulse_hits $edges $starts 1.5e-6] hits false
+    measure::figure hits_mip [sum [lrange $hits 0 $pulses-1]]
+    measure::figure hits_ref [sum [lrange $hits $pulses end]]
     measure::figure false_hits $false
+    measure::figure threshold_v [dict get $values threshold]
+    measure::figure baseline_v $base
+    measure::figure leak_na $leak
+    if {!$guarded} {
+        measure::figure reset_drop_mv [expr {($base - $input) * 1000.0}]
+        measure::figure off_window [expr {$problem ne ""}]
+    }
+}
+
+# The same deck body at a higher leakage, which its scalars name. The reset
+# window is drawn for 1 nA, so here the counts judge the channel and the
+# window is only printed.
+proc bench_count_leak {directory} {
+    bench_count $directory 0
+}
+
+# Every rising HIT edge outside a pulse window is false, from the start of
+# the supply ramp on. The channel may still be settling before the first
+# pulse, so its rest level is printed but not held to the reset window.
+proc bench_startup {directory} {
+    set values [scalars [file join $directory startup_scalars.txt]]
+    require $values {threshold vdd ramp_end first_pulse period pulses} startup_scalars.txt
+    set table [measure::read_table [file join $directory startup.dat] {v(hit) v(xdut.out) v(in)}]
+    set t [dict get $table time]
+    set first [dict get $values first_pulse]
+    if {!($first > [dict get $values ramp_end] + 200e-9)} {
+        error "the first pulse at $first s does not follow the supply ramp"
+    }
+    set base [measure::window_mean $t [dict get $table v(xdut.out)] [expr {$first - 200e-9}] [expr {$first - 10e-9}]]
+    set edges [measure::crossings $t [dict get $table v(hit)] [expr {[dict get $values vdd] / 2.0}] rise]
+    set starts [pulse_starts $first [dict get $values period] [dict get $values pulses]]
+    if {[lindex $starts end] + 1.5e-6 > [lindex $t end]} {
+        error "the record ends before the window of the last pulse"
+    }
+    lassign [pulse_hits $edges $starts 1.5e-6] hits false
+    measure::figure startup_hits [sum $hits]
+    measure::figure startup_false_hits $false
     measure::figure threshold_v [dict get $values threshold]
     measure::figure baseline_v $base
 }
@@ -229,31 +302,111 @@ proc bench_supply {directory} {
     measure::figure hit_at_rest_v $hit
 }
 
-# threshold in electrons that one fixed VTH gives this sample; a sample that
-# trips above that VTH, so that HIT would sit high at rest, gives a negative
-# figure rather than a failed run
+# time from start until the signal stays within the band, or the whole
+# record after start when it is still outside at the last sample
+proc settle_time {t v base amplitude fraction start} {
+    set last [lindex $v end]
+    if {abs($last - $base) > $fraction * abs($amplitude)} {
+        return [expr {[lindex $t end] - $start}]
+    }
+    return [measure::return_time $t $v $base $amplitude $fraction $start]
+}
+
+# The run must hold the sample's own draw after the nominal part, and the
+# nominal part none. The pair has equal geometry, so without mismatch its
+# two threshold shifts are equal.
+proc draw_check {values} {
+    set tolerance 1e-9
+    foreach side {p n} {
+        set loaded [dict get $values draw_loaded_$side]
+        set sample [dict get $values draw_sample_$side]
+        if {abs($sample - $loaded) > $tolerance} {
+            error "the sample part has a draw of $sample V where the run loaded $loaded V"
+        }
+    }
+    set nominal [expr {[dict get $values draw_nominal_p] - [dict get $values draw_nominal_n]}]
+    if {abs($nominal) > $tolerance} {
+        error "the nominal part carries mismatch, its pair differs by $nominal V"
+    }
+    return [expr {([dict get $values draw_sample_p] - [dict get $values draw_sample_n]) * 1000.0}]
+}
+
+# One fixed VTH, the corner's nominal threshold, for every sample. The figure
+# is (VTH - trip voltage at rest) over the sample's own gain, so a sample that
+# trips above VTH reads negative. A sample whose rest lies off its reset
+# window still prints every figure, with off_window set.
 proc bench_mismatch {directory} {
     set values [scalars [file join $directory mismatch_scalars.txt]]
-    require $values {vdd charge start ramp_start fixed_threshold} mismatch_scalars.txt
-    set table [measure::read_table [file join $directory mismatch_pulse.dat] {v(xdut.out) v(in) i(vleak)}]
+    require $values {
+        vdd charge start ramp_start fixed_threshold nominal_baseline injection_rise injection_fall
+        draw_loaded_p draw_loaded_n draw_nominal_p draw_nominal_n draw_sample_p draw_sample_n
+    } mismatch_scalars.txt
+    set pair_draw [draw_check $values]
     set start [dict get $values start]
-    set pulse [response $table $start]
-    dict with pulse {}
-    set back [measure::return_time $t $out $base [expr {$top - $base}] 0.05 $start]
+    set fixed [dict get $values fixed_threshold]
+    set half [expr {[dict get $values vdd] / 2.0}]
+
+    set table [measure::read_table [file join $directory mismatch_pulse.dat] {v(xdut.out) v(in) i(vleak)}]
+    set t [dict get $table time]
+    set out [dict get $table v(xdut.out)]
+    set from [expr {$start - 200e-9}]
+    set to [expr {$start - 10e-9}]
+    set base [measure::window_mean $t $out $from $to]
+    set input [measure::window_mean $t [dict get $table v(in)] $from $to]
+    set drop [expr {($base - $input) * 1000.0}]
+    set off_window [expr {[rest_window $base $input] ne ""}]
+
+    # an input that sags far enough on a dead reset also starves the diode
+    if {$off_window} {
+        set leak [expr {[measure::window_mean $t [dict get $table i(vleak)] $from $to] * 1e9}]
+    } else {
+        set leak [leakage $t [dict get $table i(vleak)] $start]
+    }
+    lassign [measure::peak $t $out $start [expr {$start + 600e-9}]] peak_time top
+    set back [settle_time $t $out $base [expr {$top - $base}] 0.05 $start]
     set volts_per_electron [expr {($top - $base) / [dict get $values charge]}]
+    if {!($volts_per_electron > 0)} {
+        error "OUT does not rise after the charge"
+    }
 
     set trip [measure::read_table [file join $directory mismatch_trip.dat] {v(hit) v(vth)}]
-    set edges [measure::crossings [dict get $trip time] [dict get $trip v(hit)] [expr {[dict get $values vdd] / 2.0}] rise [dict get $values ramp_start]]
+    set edges [measure::crossings [dict get $trip time] [dict get $trip v(hit)] $half rise [dict get $values ramp_start]]
     if {[llength $edges] == 0} {
         error "HIT never rose while VTH swept 80 mV either side of the baseline"
     }
     set trip_voltage [measure::value_at [dict get $trip time] [dict get $trip v(vth)] [lindex $edges 0]]
-    measure::figure threshold_e [expr {([dict get $values fixed_threshold] - $trip_voltage) / $volts_per_electron}]
+
+    # every rising HIT edge after each INJ_EN edge, not one per edge
+    set zero [measure::read_table [file join $directory mismatch_zero.dat] {v(hit) v(xdut.out) v(in)}]
+    set rise [dict get $values injection_rise]
+    set fall [dict get $values injection_fall]
+    if {!($rise < $fall && $fall < [lindex [dict get $zero time] end])} {
+        error "the zero-charge record does not hold both INJ_EN edges"
+    }
+    set edges [measure::crossings [dict get $zero time] [dict get $zero v(hit)] $half rise]
+    set injection_hits 0
+    set rest_hits 0
+    foreach edge $edges {
+        if {$edge >= $rise} {
+            incr injection_hits
+        } else {
+            incr rest_hits
+        }
+    }
+
+    measure::figure threshold_e [expr {($fixed - $trip_voltage) / $volts_per_electron}]
     measure::figure trip_offset_mv [expr {($base - $trip_voltage) * 1000.0}]
     measure::figure gain_mv_per_ke [expr {$volts_per_electron * 1e6}]
     measure::figure return_ns [expr {$back * 1e9}]
     measure::figure baseline_v $base
     measure::figure reset_drop_mv $drop
+    measure::figure off_window $off_window
+    measure::figure leak_na $leak
+    measure::figure zero_injection_hits $injection_hits
+    measure::figure zero_rest_hits $rest_hits
+    measure::figure fixed_threshold_v $fixed
+    measure::figure nominal_baseline_v [dict get $values nominal_baseline]
+    measure::figure pair_draw_mv $pair_draw
 }
 
 proc bench_inject {directory} {
