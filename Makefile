@@ -1,14 +1,25 @@
 SIGNOFF ?= signoff
 TCLSH ?= tclsh
+MAGIC ?= magic
+PYTHON_EXE ?= python3
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff channel pending clean
+.PHONY: all check test signoff channel pending clean layout layout-plot
 
-# nothing is generated yet: the circuits are hand-written netlists and the
-# benches read them as they are
-all:
+all: layout
 	$(SIGNOFF) validate signoff/sweptcharge.limits.toml
 	@for config in $(CONFIGS); do $(SIGNOFF) validate $$config || exit 1; done
+
+# The core is redrawn on every call, so that a patched script is never taken
+# as up to date. Magic exits quietly on a script error, hence the file test.
+layout:
+	rm -f build/gds/csa_core.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/csa_core.tcl < /dev/null
+	test -s build/gds/csa_core.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/csa_core.gds doc/csa_core_layout.png
 
 test:
 	$(TCLSH) tests/all.tcl
