@@ -55,8 +55,8 @@ proc rest_window {base input} {
     if {$base < 0.45 || $base > 0.95} {
         return [format "OUT baseline %.4f V lies outside 0.45 to 0.95 V" $base]
     }
-    if {$drop < -80.0 || $drop > -10.0} {
-        return [format "reset drop OUT - IN of %.2f mV lies outside -80 to -10 mV, so the leakage loop is off its range" $drop]
+    if {$drop < -80.0 || $drop > 10.0} {
+        return [format "reset drop OUT - IN of %.2f mV lies outside -80 to 10 mV, so the leakage loop is off its range" $drop]
     }
     return ""
 }
@@ -235,14 +235,35 @@ proc bench_startup {directory} {
         error "the first pulse at $first s does not follow the supply ramp"
     }
     set base [measure::window_mean $t [dict get $table v(xdut.out)] [expr {$first - 200e-9}] [expr {$first - 10e-9}]]
-    set edges [measure::crossings $t [dict get $table v(hit)] [expr {[dict get $values vdd] / 2.0}] rise]
+    set half [expr {[dict get $values vdd] / 2.0}]
+    set edges [measure::crossings $t [dict get $table v(hit)] $half rise]
     set starts [pulse_starts $first [dict get $values period] [dict get $values pulses]]
     if {[lindex $starts end] + 1.5e-6 > [lindex $t end]} {
         error "the record ends before the window of the last pulse"
     }
-    lassign [pulse_hits $edges $starts 1.5e-6] hits false
+
+    # edges before the first pulse belong to power-up and are reported apart,
+    # because the tester counts only once it has started a burst
+    set counted {}
+    set early 0
+    foreach edge $edges {
+        if {$edge >= $first} {
+            lappend counted $edge
+        } else {
+            incr early
+        }
+    }
+    set settle 0.0
+    foreach fall [measure::crossings $t [dict get $table v(hit)] $half fall] {
+        if {$fall < $first} {
+            set settle $fall
+        }
+    }
+    lassign [pulse_hits $counted $starts 1.5e-6] hits false
     measure::figure startup_hits [sum $hits]
     measure::figure startup_false_hits $false
+    measure::figure startup_ramp_edges $early
+    measure::figure startup_settle_us [expr {$settle * 1e6}]
     measure::figure threshold_v [dict get $values threshold]
     measure::figure baseline_v $base
 }

@@ -7,9 +7,15 @@ xdut in hit vth inj_en inj_hi inj_lo ibias vdd 0 sweptcharge
 * the input is a virtual ground that must hold to microvolts
 .option method=gear reltol=1e-5
 
+* one load unit at the reference current, outside the channel
+* The extracted core has no device names, so the load's saturation voltage is
+* read from this copy, which runs at the load's own current density.
+iloadcopy loadcopy 0 1u
+xloadcopy loadcopy loadcopy vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 .control
 op
-let vdsat = @m.xdut.xcore.xamp.xmload.msky130_fd_pr__pfet_01v8[vdsat]
+let vdsat = @m.xloadcopy.msky130_fd_pr__pfet_01v8[vdsat]
 let supply = v(vdd)
 echo "vdsat $&vdsat" > pulse_scalars.txt
 echo "vdd $&supply" >> pulse_scalars.txt

@@ -25,23 +25,24 @@ XMND VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=
 XMPC VCAS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNC VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* input replica at half the input device's current density
-* RG sits 35 to 45 mV under IN at every corner. The leakage loop holds OUT
-* on RG, so the reset device rests with that reverse drop, where its
-* drain-source transcapacitance is a quarter of its value at zero drop.
+* input replica at two thirds of the input device's current density
+* RG sits 16 to 23 mV under IN at every corner. The leakage loop holds OUT
+* on RG, so the reset device rests with that reverse drop. At zero drop the
+* noise rises by a fifth, and at 40 mV the opposite charge of a falling
+* injection edge rebounds through the reset device past the threshold.
 XMPR RG VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRC RG VCAS RCS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRI RCS RG VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRI RCS RG VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 nf=2 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 * nanoamp chain, 1 uA / 8 = 125 nA into eight units, 15.6 nA a unit
 XMNA PNA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPNA PNA PNA VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* feedback replica, two chain units into 24 copies of the reset device
-* Each copy carries about 1.3 nA, which is the reset device's discharge
+* feedback replica, two chain units into 32 copies of the reset device
+* Each copy carries about 1 nA, which is the reset device's discharge
 * current above its rest current (Iex) whatever the loop's drop.
 XMPFB VFB PNA VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMREP VFB VFB RG VSS sky130_fd_pr__nfet_01v8 W=24 L=1 nf=24 ad=6.96 as=6.96 pd=50.58 ps=50.58
+XMREP VFB VFB RG VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=32 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * loop bias, one chain unit into four short units, about 4 nA a unit
 * short units charge their gates within a few microseconds at power-up
@@ -52,14 +53,4 @@ XMNLN VLN VLN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=4 ad=1.16 as=1.16 pd=8.
 XMCBP VDD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMCCAS VSS VCAS VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* estimated wire loads
-Ccw_ibias IBIAS VSS 0.5f
-Ccw_vbpr VBPR VSS 0.5f
-Ccw_vbp VBP VSS 0.5f
-Ccw_vcas VCAS VSS 0.5f
-Ccw_vbd VBD VSS 0.5f
-Ccw_rg RG VSS 0.5f
-Ccw_rcs RCS VSS 0.5f
-Ccw_pna PNA VSS 0.5f
-Ccw_vln VLN VSS 0.5f
 .ends bias_mirror

@@ -12,14 +12,10 @@ XMCAS AMP VCAS CS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.3 nf=10 ad=2.9 as=2.9 pd=
 * at the 1.63 ke- peak at ss_cold
 XMLOAD AMP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=44 L=4 nf=22 ad=12.76 as=12.76 pd=88.58 ps=88.58
 
-* band limit, about 35 fF of gate in inversion
+* band limit, about 22 fF of gate in inversion, beside about 30 fF of wiring
 * A gate capacitor follows the transistor corner, so it is larger where the
 * amplifier is fast and smaller where it is slow. That holds the rise time
-* within 20 to 25 ns over the corners and narrows the noise band at ff.
-XCC VSS AMP VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
+* within 20 to 23 ns over the corners and narrows the noise band at ff.
+XCC VSS AMP VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* estimated wire loads
-Ccw_in IN VSS 2f
-Ccw_cs CS VSS 0.5f
-Ccw_amp AMP VSS 0.5f
 .ends csa

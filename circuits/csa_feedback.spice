@@ -10,6 +10,4 @@ XMCF FB IN FB VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=
 * oscillation of the reset loop
 XMFB FB VFB IN VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire load
-Ccw_vfb VFB VSS 0.5f
 .ends csa_feedback

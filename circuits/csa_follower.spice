@@ -6,6 +6,4 @@ XMSF VDD AMP OUT OUT sky130_fd_pr__nfet_01v8 W=30 L=0.15 nf=3 ad=8.7 as=8.7 pd=6
 * 2 uA sink, 16 fingers of the l=4 bias unit
 XMSINK OUT VBN VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* estimated wire load
-Ccw_out OUT VSS 2f
 .ends csa_follower

@@ -40,10 +40,4 @@ XCINJ IN bot sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 * times less. The cost is a settling time constant of about 10 ns at ss, 0 C and levels near 0.85 V.
 XCBOT bot VSS sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
-* wire loads
-cw_enx enx VSS 0.5f
-cw_en en VSS 0.5f
-cw_enb enb VSS 0.5f
-cw_bot bot VSS 0.5f
-
 .ends injection

@@ -1,7 +1,7 @@
 .subckt leakage_loop FB RG IN VLN VDD VSS
 
 * leakage source into the input
-* about 1.75 nA at rest, the leakage plus the reset device's reverse current
+* about 1.5 nA at rest, the leakage plus the reset device's reverse current
 XMSRC IN VL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * preset diode, 32 source units at 31 nA
@@ -32,9 +32,4 @@ XMREFIN MIRROR RG TAIL VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=2 ad=1.16 as=1.16 
 XMMIRD MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMMIRO VL MIRROR VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wire loads
-Ccw_vl VL VSS 0.5f
-Ccw_vpre VPRE VSS 0.5f
-Ccw_tail TAIL VSS 0.5f
-Ccw_mirror MIRROR VSS 0.5f
 .ends leakage_loop

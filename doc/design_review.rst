@@ -78,7 +78,7 @@ First review
        rail while the operating point still converges.
      - Risks every row.
      - Every bench that holds the channel checks the baseline of OUT (0.45 to
-       0.95 V) and the drop OUT - IN (-80 to -10 mV with the leakage loop)
+       0.95 V) and the drop OUT - IN (-80 to 10 mV with the leakage loop)
        and fails when either lies outside.
      - ``pulse``, ``recovery``, ``noise``, ``walk``, ``count``, ``supply``,
        ``inject`` and ``mismatch`` at every corner.

@@ -20,13 +20,13 @@ set devices {
     XMPR_a    p  2     4     1   VDD    RG     VBP    VDD
     XMPR_b    p  2     4     1   VDD    RG     VBP    VDD
     XMRC      n  1     0.3   1   RCS    RG     VCAS   VSS
-    XMRI      n  2     0.5   2   VSS    RCS    RG     VSS
+    XMRI      n  1.4   0.5   2   VSS    RCS    RG     VSS
     XMPNA_a   p  1     4     4   VDD    PNA    PNA    VDD
     XMPNA_b   p  1     4     4   VDD    PNA    PNA    VDD
     XMPFB_a   p  1     4     1   VDD    VFB    PNA    VDD
     XMPFB_b   p  1     4     1   VDD    VFB    PNA    VDD
     XMPLN     p  1     4     1   VDD    VLN    PNA    VDD
-    XMREP     n  1     1     24  RG     VFB    VFB    VSS
+    XMREP     n  1     1     32  RG     VFB    VFB    VSS
     XMNLN_a   n  1     1     2   VSS    VLN    VLN    VSS
     XMNLN_b   n  1     1     2   VSS    VLN    VLN    VSS
     XMCBP_a   p  10    20    1   VDD    VDD    VBP    VDD
@@ -38,7 +38,7 @@ set devices {
     XMCAS     n  1     0.3   10  CS     AMP    VCAS   VSS
     XMLOAD_a  p  2     4     11  VDD    AMP    VBP    VDD
     XMLOAD_b  p  2     4     11  VDD    AMP    VBP    VDD
-    XCC       n  4     1     1   VSS    VSS    AMP    VSS
+    XCC       n  2.5   1     1   VSS    VSS    AMP    VSS
     XMCF      n  4     0.15  1   FB     FB     IN     VSS
     XMFB      n  1     1     1   IN     FB     VFB    VSS
     XMSF_a    n  5     0.15  1   OUT    VDD    AMP    OUT

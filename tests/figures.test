@@ -239,15 +239,15 @@ namespace eval ::benchfig {
         return $path
     }
 
-    # HIT edges are {rise fall} pairs in ns, and the pulses start at 4 us, 3 us apart
+    # HIT edges are {rise fall} pairs in ns, and the pulses start at 10 us, 2.5 us apart
     proc startup_folder {edges args} {
-        set option [dict merge {ramp_end 1e-6 first_pulse 4e-6 end 52000} $args]
+        set option [dict merge {ramp_end 1e-6 first_pulse 10e-6 end 50000} $args]
         set path [folder]
         transient [file join $path startup.dat] [dict get $option end] 100 {v(hit) v(xdut.out) v(in)} \
-            [list [hit_wave 1.8 $edges] {0 0.0 1000 0.5 3000 0.69 52000 0.69} {0 0.0 1000 0.5 3000 0.668}]
+            [list [hit_wave 1.8 $edges] {0 0.0 1000 0.5 3000 0.69 50000 0.69} {0 0.0 1000 0.5 3000 0.668}]
         write_scalars [file join $path startup_scalars.txt] [list threshold 0.71 vdd 1.8 \
             ramp_end [dict get $option ramp_end] first_pulse [dict get $option first_pulse] \
-            period 3e-6 pulses 16]
+            period 2.5e-6 pulses 16]
         return $path
     }
 
@@ -255,7 +255,7 @@ namespace eval ::benchfig {
     proc startup_edges {} {
         set edges {}
         for {set index 0} {$index < 16} {incr index} {
-            set start [expr {4000 + 3000 * $index}]
+            set start [expr {10000 + 2500 * $index}]
             lappend edges [expr {$start + 50}] [expr {$start + 300}]
         }
         return $edges
@@ -524,13 +524,13 @@ namespace eval ::benchfig {
         figures recovery [pulse_folder base 0.97 amplitude 0.05]
     } -returnCodes error -result {OUT baseline 0.9700 V lies outside 0.45 to 0.95 V}
 
-    test guard-1.3 {reset drop above -10 mV} -body {
-        figures pulse [pulse_folder drop -0.005]
-    } -returnCodes error -match glob -result {reset drop OUT - IN of -5.00 mV lies outside -80 to -10 mV*}
+    test guard-1.3 {reset drop above 10 mV} -body {
+        figures pulse [pulse_folder drop 0.015]
+    } -returnCodes error -match glob -result {reset drop OUT - IN of 15.00 mV lies outside -80 to 10 mV*}
 
     test guard-1.4 {reset drop below -80 mV} -body {
         figures pulse [pulse_folder drop -0.09]
-    } -returnCodes error -match glob -result {reset drop OUT - IN of -90.00 mV lies outside -80 to -10 mV*}
+    } -returnCodes error -match glob -result {reset drop OUT - IN of -90.00 mV lies outside -80 to 10 mV*}
 
     test guard-1.5 {leakage of 1.5 nA} -body {
         figures pulse [pulse_folder leak 1.5e-9]
@@ -638,8 +638,8 @@ namespace eval ::benchfig {
     } -returnCodes error -result {loop gain crosses unity 0 times}
 
     test loop-1.5 {operating point off the reset window} -body {
-        figures loop [loop_folder $gain_db $phase_deg $feedback 0.68 0.685]
-    } -returnCodes error -match glob -result {reset drop OUT - IN of -5.00 mV lies outside -80 to -10 mV*}
+        figures loop [loop_folder $gain_db $phase_deg $feedback 0.68 0.665]
+    } -returnCodes error -match glob -result {reset drop OUT - IN of 15.00 mV lies outside -80 to 10 mV*}
 
     test loop-1.6 {operating point on a railed output} -body {
         figures loop [loop_folder $gain_db $phase_deg $feedback 1.75 1.73]
@@ -842,44 +842,48 @@ namespace eval ::benchfig {
 
     test count_leak-1.7 {the same drop stops the 1 nA count} -body {
         figures count [count_folder $all16 $all16 {} 1e-9 1e-9 0.78]
-    } -returnCodes error -match glob -result {reset drop OUT - IN of -100.00 mV lies outside -80 to -10 mV*}
+    } -returnCodes error -match glob -result {reset drop OUT - IN of -100.00 mV lies outside -80 to 10 mV*}
 
     test count_leak-1.5 {pulse count that is not whole} -body {
         figures count_leak [replaced [count_folder $all16 $all16 {} 1.5e-9 1.5e-9] count_scalars.txt \
             "threshold 0.7\nvdd 1.8\nleakage 1.5e-9\nmip_start 2e-6\nref_start 50e-6\nperiod 3e-6\npulses 16.5\n"]
     } -returnCodes error -result {pulse count 16.5 is not a whole number of at least 1}
 
-    # start-up, supply ramp to 1 us, pulses from 4 us every 3 us
+    # start-up, supply ramp to 1 us, pulses from 10 us every 2.5 us
 
     test startup-1.1 {16 hits and nothing else} -body {
         figures startup [startup_folder [startup_edges]]
-    } -match figures -result {startup_hits 16 startup_false_hits 0 threshold_v 0.71 baseline_v 0.69}
+    } -match figures -result {startup_hits 16 startup_false_hits 0 startup_ramp_edges 0 startup_settle_us 0 threshold_v 0.71 baseline_v 0.69}
 
     test startup-1.2 {an edge during the ramp and one after the last window} -body {
-        figures startup [startup_folder [concat {500 700} [startup_edges] {51000 51100}]]
-    } -match figures -result {startup_hits 16 startup_false_hits 2 threshold_v 0.71 baseline_v 0.69}
+        figures startup [startup_folder [concat {500 700} [startup_edges] {49500 49600}]]
+    } -match figures -result {startup_hits 16 startup_false_hits 1 startup_ramp_edges 1 startup_settle_us 0.7 threshold_v 0.71 baseline_v 0.69}
 
     test startup-1.3 {the fifth pulse missed and a double edge on the tenth} -body {
         set edges [startup_edges]
         set edges [lreplace $edges 8 9]
-        set edges [lsort -real [concat $edges {31400 31500}]]
+        set edges [lsort -real [concat $edges {32900 33000}]]
         figures startup [startup_folder $edges]
-    } -match figures -result {startup_hits 15 startup_false_hits 1 threshold_v 0.71 baseline_v 0.69}
+    } -match figures -result {startup_hits 15 startup_false_hits 1 startup_ramp_edges 0 startup_settle_us 0 threshold_v 0.71 baseline_v 0.69}
 
     test startup-1.4 {HIT stuck high from the ramp on} -body {
         figures startup [startup_folder {800 60000}]
-    } -match figures -result {startup_hits 0 startup_false_hits 1 threshold_v 0.71 baseline_v 0.69}
+    } -match figures -result {startup_hits 0 startup_false_hits 0 startup_ramp_edges 1 startup_settle_us 0 threshold_v 0.71 baseline_v 0.69}
 
-    test startup-1.5 {an edge just before the first window is false, one just inside counts} -body {
-        figures startup [startup_folder [concat {3990 3995} [lrange [startup_edges] 2 end]]]
-    } -match figures -result {startup_hits 15 startup_false_hits 1 threshold_v 0.71 baseline_v 0.69}
+    test startup-1.5 {power-up edges counted apart, the last fall sets the settling time} -body {
+        figures startup [startup_folder [concat {1500 2000 6000 8400} [startup_edges]]]
+    } -match figures -result {startup_hits 16 startup_false_hits 0 startup_ramp_edges 2 startup_settle_us 8.4 threshold_v 0.71 baseline_v 0.69}
 
     test startup-1.6 {an edge 1.5 us into a window belongs to no pulse} -body {
-        figures startup [startup_folder [lsort -stride 2 -real [concat [startup_edges] {5520 5600}]]]
-    } -match figures -result {startup_hits 16 startup_false_hits 1 threshold_v 0.71 baseline_v 0.69}
+        figures startup [startup_folder [lsort -stride 2 -real [concat [startup_edges] {11520 11600}]]]
+    } -match figures -result {startup_hits 16 startup_false_hits 1 startup_ramp_edges 0 startup_settle_us 0 threshold_v 0.71 baseline_v 0.69}
+
+    test startup-1.7 {an edge just before the first window is a power-up edge, and that pulse is missed} -body {
+        figures startup [startup_folder [concat {9990 9995} [lrange [startup_edges] 2 end]]]
+    } -match figures -result {startup_hits 15 startup_false_hits 0 startup_ramp_edges 1 startup_settle_us 9.995 threshold_v 0.71 baseline_v 0.69}
 
     test startup-2.1 {record ends before the last window} -body {
-        figures startup [startup_folder [startup_edges] end 50000]
+        figures startup [startup_folder [startup_edges] end 48000]
     } -returnCodes error -result {the record ends before the window of the last pulse}
 
     test startup-2.2 {first pulse inside the ramp} -body {
