@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test signoff channel pending clean layout layout-plot
+.PHONY: all check test signoff channel pending clean layout layout-plot crossings
 
 all: layout
 	$(SIGNOFF) validate signoff/sweptcharge.limits.toml
@@ -29,6 +29,13 @@ signoff: all
 
 channel:
 	$(SIGNOFF) sim signoff/sweptcharge.toml count --corner tt
+
+# each block's shortest bench at the crossings of the specification's ranges;
+# a record for the design notes, not part of the sign-off
+CROSSINGS := ss_cold_hv,ss_hot_hv,ss_cold_low_passives,ff_hot_lv,ff_cold_lv,ff_hot_high_passives,fs_cold_lv,fs_hot_hv,sf_cold_lv,sf_hot_hv
+crossings: layout
+	$(SIGNOFF) sim signoff/crossings/sweptcharge_crossings.toml pulse recovery loop noise trip disc_delay inject_charge \
+		--corner $(CROSSINGS) --out build/crossings
 
 pending:
 	@echo "open items (signoff/pending):"

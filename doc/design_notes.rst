@@ -529,6 +529,117 @@ noise from the same .noise run divided by the channel's gain at that corner.
      - 80.2 e-
      - 79.7 e-
 
+Rebound after the falling injection edge
+----------------------------------------
+
+The falling INJ_EN edge puts 1.63 ke- of the opposite charge on IN. With the
+reset device resting 40 mV in reverse and its replica units at 1.3 nA, OUT
+fell 86 mV and then rebounded 31 mV above its baseline at tt, past the
+400 e- threshold, so ``inject_fall_hits`` read 1. The first channel
+rebounded 5 mV on the same edge. At the bottom of the dip the reset device
+conducts Iex exp(d/Vt) in reverse (18 nA here), which clears the charge in
+a few nanoseconds, faster than the amplifier follows, so more charge leaves
+IN than came in (IN undershot by 0.7 mV). A 1 MOhm series resistance on the
+reset device's drain left the rebound at 27 mV, and adding 100 fF to it
+gave 100 e- of noise. The rebound grows with Iex, with the reverse drop and,
+through the depth of the dip, with a smaller Cf or a smaller band-limit
+capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist (extracted core unless noted)
+     - Rebound tt / ss_cold
+     - Threshold tt / ss_cold
+     - Gain at ss_cold
+   * - Reverse drop 40 mV, Iex 1.3 nA, Cf W=4, band limit W=4
+     - 24.1 / 29.3 mV
+     - 20.7 / 16.9 mV
+     - 42.4 mV/ke-
+   * - Reverse drop 15 mV, Iex 1 nA, band limit W=2.5
+     - 8.9 / 10.8 mV
+     - 21.3 / 16.0 mV
+     - 40.0 mV/ke-
+   * - Same, Cf W=3.4, band limit W=1.5
+     - 25.9 / 25.9 mV
+     - 24.0 / 17.2 mV
+     - 42.9 mV/ke-
+   * - Reverse drop 19 mV, Cf W=3.7 (a miss at ss_cold)
+     - 16.8 / 20.1 mV
+     - 22.4 / 16.8 mV
+     - 42.0 mV/ke-
+   * - Reverse drop 19 mV, Iex 1 nA, Cf W=4, band limit W=2.5 (kept)
+     - 10.7 / 13.6 mV
+     - 21.3 / 16.2 mV
+     - 40.6 mV/ke-
+
+The kept point trades the last of the gain margin at ss_cold for a rebound
+that stays under 85% of the threshold. A slower return edge of the injection
+bottom plate would remove the rebound, but a MOS resistor of about 1 MOhm
+cannot hold its value over the 0.3 to 1.2 V range of INJ_HI, and a weaker
+high-level switch carries more channel charge onto the bottom plate.
+
+Schematic noise at the smaller drop
+-----------------------------------
+
+The drop sweep also moved the noise. On the schematic with Iex at 1 nA and
+the band limit at W=4, the noise was 67.4, 63.2 and 58.5 e- at tt for drops of
+23, 15 and 7 mV, but 78.6 e- at tt and 86.8 e- at ss_hot where the drop came
+out at +2 to +7 mV, and 82.2 e- with the loop holding it at zero. Close to
+zero drop the result depends on the sign of the drop in the model, and
+mismatch spreads the drop by about 5 mV rms, so the kept design rests at
+-16 to -23 mV.
+
+Extracted core
+--------------
+
+The first extraction of the core (drawn from the schematic with Iex at
+1.3 nA and the 40 mV drop) added 9.2 fF on IN, 0.35 fF from IN to FB,
+30 fF on AMP and 46 fF on OUT, 23 fF of it the follower's p-well against its
+deep n-well. The gain at ss_cold fell from 52.5 to 42.4 mV/ke- and the walk
+at ss_hot rose from 13.2 to 14.5 ns. The band-limit capacitor was cut from
+W=4 to W=2.5 to give back the rise time, which left the walk at 14.0 ns and
+the noise at 76.6 e- at worst.
+
+Layout
+------
+
+The failures below were met while drawing the core with the kit's
+generators in Magic.
+
+- A script procedure named ``snap`` hid Magic's own command, which the
+  generators call, and every device came out empty. It was renamed.
+- The first floorplan put 0.54 fF between IN and FB, which cost 17% of the
+  gain, because the Cf device's FB stripes sat beside the input device's
+  gate and a gate strap crossed them. The row is now input device, reset
+  device, Cf, with no gate strap on Cf, which leaves 0.35 fF, 0.28 fF of it
+  inside the two devices themselves.
+- FB ran parallel to RG for 6.9 fF. The FB spine moved to the far left and
+  FB now runs beside VL, where 5.1 fF lands on the 0.5 pF filter node.
+- Magic reported via.5a on 1862 first vias, because the metal 1 around each
+  via existed only inside the device cells. It is now painted in the top
+  cell too.
+- Metal 1 notches appeared where a source was bridged to its tap ring, and
+  the Cf device's unused gate pad was under the metal 1 minimum area. The
+  bridges moved to the strap band and single-finger pads were grown.
+- Two VDD pfet groups 1 um apart broke the n-well spacing. They now abut.
+- The reset device's length and the leakage preset's sink cannot be changed
+  in the device table alone: at L=2 or L=4 the reset device shorts FB to the
+  substrate tie, and a six-unit sink broke LVS. Both need their placement
+  redrawn.
+
+Start-up at ff_hot
+------------------
+
+After a 1 us supply ramp the start-up bench counts 16 of 16 pulses at tt,
+ss_cold and ss_hot but 15 at ff_hot. HIT last falls 5.9 to 6.6 us after the
+ramp starts, and the first pulse comes at 10 us. OUT then sits 31 mV (tt) to
+52 mV (ff_hot) under its final baseline for about 40 us. The preset source
+current (about 2 nA) lies above the 1.5 nA that the loop settles at, and the
+transconductor winds VL down while its mirror node comes down from VDD.
+A smaller preset sink was tried and broke the drawn wiring (see Layout), so
+the row stands in the pending list.
+
 Benches and figure script
 -------------------------
 
@@ -556,3 +667,20 @@ exactly one falling crossing is accepted. The scalar files were parsed as Tcl
 lists with Tcl's number rules, so a stray brace gave an error naming no file
 and a leading zero read as octal. They are now split on white space and read
 as plain decimals.
+
+The bench helpers found four more faults. Scalars are parsed as doubles, so a
+pulse count of 16 became 16.0 and broke a list index; counts are now checked
+to be whole and converted. ``alterparam MC_MM_SWITCH=0`` with ``reset``
+removes mismatch for the nominal threshold, and the switch must be restored to
+the run's own value, read back through a source set to ``{MC_MM_SWITCH}``,
+because a fixed 1 would give the unsampled run seed 1's draw.
+``threshold.ngs`` prints ``rest``, so the mismatch deck's own rest
+measurement is named ``sample_rest`` to avoid one name printed twice. An
+off-window sample's input can sag far enough to starve the leakage diode, so
+the mismatch bench holds the leakage to 1 nA only for samples inside the
+window and prints ``leak_na`` for the others. The start-up bench first
+counted HIT edges during the supply ramp as false hits and fired its first
+pulse at 4 us, while HIT is still high for 6 us after power-up. Power-up edges
+are now counted apart as ``startup_ramp_edges``, with the time of the last
+fall as ``startup_settle_us``, because the tester counts only after it starts
+a burst.

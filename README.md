@@ -13,18 +13,30 @@ Kremastiotis et al., "Design and standalone characterisation of a capacitively
 coupled HV-CMOS sensor chip for the CLIC vertex detector", section 2.2: the
 feedback capacitance is device capacitance (here the gate overlap of an NMOS),
 the buffer sits inside the loop, and an NMOS device resets the input
-continuously and carries the detector's leakage.
+continuously.
+
+The detector leakage does not pass through the reset device. A PMOS source in
+the leakage loop supplies it into IN, and a slow transconductor trims that
+source through a 0.5 pF filter (time constant about 50 us) until OUT sits on
+RG, the source of an input replica that runs 16 to 23 mV under IN. The reset
+device therefore rests slightly in reverse, and a pulse is discharged with
+exactly the current of one replica unit (about 1 nA), whatever the leakage and
+whatever the input device's mismatch against its replica. The filter capacitor
+is referenced to a preset diode, so the source comes up with the supply near
+its working current.
 
 ```
                        +-- Cf, NMOS overlap, 2 fF -----------+
                        +-- Mfb, NMOS reset at VFB -----------+
                        |                                     | FB
  detector ---- IN -----+--[ csa ]-- amp --[ csa_follower ]---+-- OUT --[ discriminator ]-- HIT
-                       |                                              ^ VTH
- INJ_HI, INJ_LO, INJ_EN --[ injection ]-- Cinj 9.2 fF to IN           |
- IBIAS --[ bias_mirror ]-- VBP, VCAS, VFB, VBD to every block --------+
+                  |    |                                     |        ^ VTH
+                  |    +--[ leakage_loop ]-- source into IN, senses FB against RG
+                  |
+ INJ_HI, INJ_LO, INJ_EN --[ injection ]-- Cinj 9.2 fF to IN
+ IBIAS --[ bias_mirror ]-- VBP, VCAS, VFB, RG, VLN, VBD to every block
 
- csa_core    = csa + csa_feedback + csa_follower + bias_mirror + injection
+ csa_core    = csa + csa_feedback + csa_follower + leakage_loop + bias_mirror + injection
  sweptcharge = csa_core (FB joined to OUT) + discriminator
 ```
 
@@ -49,39 +61,56 @@ injects 1630 e-.
 
 ## Results
 
-Figures from the schematic with estimated wire loads, as printed by
-`signoff run signoff/sweptcharge.toml` (each bench also runs alone with
-`signoff sim signoff/sweptcharge.toml BENCH --corner tt`). Nothing is drawn
-yet, so no figure comes from an extracted layout. The worst corner is taken
-over tt, ss_cold, ss_hot and ff_hot. The limits are the specification's.
+Figures from `signoff run signoff/sweptcharge.toml`, with the core extracted
+from its layout (capacitance only) and the discriminator on its schematic, and
+from `signoff run signoff/csa_core.toml` for the core alone. Every bench also
+runs alone with `signoff sim signoff/sweptcharge.toml BENCH --corner tt`. The
+worst corner is taken over tt, ss_cold, ss_hot and ff_hot. The limits are the
+specification's.
 
-| Figure | tt | Worst corner | Limit | Bench |
-|---|---|---|---|---|
-| Charge gain at 1.63 ke- | 62.2 mV/ke- | 50.5 (ss_cold) | at least 40 mV/ke- | pulse |
-| Rise time 10-90% at 1.63 ke- | 22.2 ns | 26.2 (ss_hot) | at most 30 ns | pulse |
-| Equivalent noise charge, integrated .noise estimate | 79.5 e- | 87.9 (ss_hot) | at most 90 e- | noise |
-| Time walk, 800 e- to 8 ke- | 10.5 ns | 12.5 (ss_hot) | at most 15 ns | walk |
-| Return to 5% after 1.63 ke- | 437 ns | 775 (ss_cold) | at most 1000 ns | recovery |
-| Phase margin | 78.0 deg | 72.7 (ff_hot) | at least 50 deg | loop |
-| Effective feedback capacitance | 1.95 fF | 2.39 (ss_cold) | at most 4 fF | loop |
-| Supply current, IBIAS included | 35.5 uA | tt only | at most 40 uA | supply |
-| Hits for 16 x 800 e-, 16 x 1.63 ke-, false hits | 16, 16, 0 | 16, 16, 0 | 16, 16 and 0 | count |
-| Untrimmed threshold dispersion (stretch) | 173 e- | tt only | at most 100 e- | mismatch |
+| Figure | tt | Worst corner | Limit | Bench | View |
+|---|---|---|---|---|---|
+| Charge gain at 1.63 ke- | 53.3 mV/ke- | 40.6 (ss_cold) | at least 40 mV/ke- | pulse | extracted core |
+| Charge gain of the core alone | 53.5 mV/ke- | 40.7 (ss_cold) | at least 40 mV/ke- | core_pulse | extracted core |
+| Rise time 10-90% at 1.63 ke- | 20.4 ns | 23.0 (ss_hot) | at most 30 ns | pulse | extracted core |
+| Equivalent noise charge, integrated .noise estimate | 69.7 e- | 76.6 (ss_hot) | at most 90 e- | noise | extracted core |
+| Effective feedback capacitance | 2.70 fF | 3.19 (ss_cold) | at most 4 fF | loop | extracted core |
+| Time walk, 800 e- to 8 ke- | 12.1 ns | 13.9 (ss_hot) | at most 15 ns | walk | extracted core, schematic discriminator |
+| Return to 5% after 1.63 ke- | 434 ns | 495 (ss_cold) | at most 1000 ns | recovery | extracted core |
+| Phase margin | 82.6 deg | 81.7 (ff_hot) | at least 50 deg | loop | extracted core |
+| Supply current, IBIAS included | 36.7 uA | tt only | at most 40 uA | supply | extracted core, schematic discriminator |
+| Hits for 16 x 800 e-, 16 x 1.63 ke-, false hits | 16, 16, 0 | 16, 16, 0 | 16, 16 and 0 | count | extracted core, schematic discriminator |
+| Same at 1.5 nA of detector leakage | 16, 16, 0 | 16, 16, 0 | 16, 16 and 0 | count_leak | extracted core, schematic discriminator |
+| Hits after a 1 us supply ramp, 16 x 1.63 ke- from 10 us | 16 | 15 (ff_hot) | 16 | startup | extracted core, schematic discriminator |
+| Leakage loop overshoot after a 0.2 nA step | 0.004% | 0.02% (ss_hot) | at most 16% | leak_step | extracted core |
+| Return of every mismatch sample, 30 samples | 649 ns | 769 (ss_cold) | at most 1000 ns | mismatch | extracted core |
+| Hits from a zero-charge injection, every mismatch sample | 0 | 0 | 0 | mismatch | extracted core, schematic discriminator |
+| Hits from the rising and falling INJ_EN edges | 1, 0 | tt only | 1 and 0 | inject | extracted core, schematic discriminator |
+| Untrimmed threshold dispersion (stretch) | 137 e- | 169 (ss_cold) | at most 100 e- | mismatch | extracted core, schematic discriminator |
+| Noise (stretch) | 69.7 e- | 76.6 (ss_hot) | at most 60 e- | noise | extracted core |
 
-The threshold dispersion row is unmet and gates nothing. The return time of
-every mismatch sample is also held to 1000 ns, and two of 30 samples at tt miss
-it (1741 ns at worst), so that row is open in `signoff/pending` with the test
-mode, the model, the sequencer, the layout and three further planted faults.
+The start-up row misses at ff_hot and stands in `signoff/pending` with the test
+mode, the sequencer, the model and the datasheet, which are not built yet. The
+two stretch rows are unmet and gate nothing. Mismatch runs at tt, ss_cold and
+ss_hot.
+
+The drawn core is 143.4 um x 116.0 um (16,641 um2) with 1090 fF of extracted
+wiring capacitance in all. IN carries 9.2 fF of it, 0.35 fF of which to FB,
+the amplifier node 30 fF and OUT 46 fF, half of that the follower's p-well
+against its deep n-well (`signoff extract signoff/csa_core.toml`). The layout
+is drawn by `layout/csa_core.tcl` and pictured in `doc/csa_core_layout.png`.
 
 ## Use
 
 ```
-make channel   # the count bench at tt: 16 x 800 e- and 16 x 1.63 ke-
-make check     # validates, runs the project's tests, signs off, prints the open items
+make layout     # draws the core into build/gds/csa_core.gds
+make channel    # the count bench at tt: 16 x 800 e- and 16 x 1.63 ke-
+make check      # draws, validates, runs the project's tests, signs off, prints the open items
+make crossings  # each block's shortest bench at the crossing corners, outside CI
 ```
 
 The project needs `signoff`, the sign-off tool installed on the design
-machines, together with ngspice 45, tclsh 8.6 and the SKY130 PDK under
+machines, together with ngspice 45, Magic, tclsh 8.6 and the SKY130 PDK under
 `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
@@ -91,6 +120,7 @@ off. `SIGNOFF OPEN` means that every failure is on the pending list.
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each block, and csa_core and sweptcharge above them |
 | benches/ | ngspice testbenches, the detector model, the tester fixture and the Tcl figure scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the Magic script that draws csa_core from the kit's device generators, and the plot script |
+| signoff/ | the sign-off configurations of the channel and of the drawn core, the locked limits, the pending list, and the crossing corners that CI does not run |
 | tests/ | tests of the figure scripts, their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the layout plot |
