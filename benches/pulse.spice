@@ -11,7 +11,7 @@ xdut in hit vth inj_en inj_hi inj_lo ibias vdd 0 sweptcharge
 * The extracted core has no device names, so the load's saturation voltage is
 * read from this copy, which runs at the load's own current density.
 iloadcopy loadcopy 0 1u
-xloadcopy loadcopy loadcopy vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xloadcopy loadcopy loadcopy vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
 op

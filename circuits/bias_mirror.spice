@@ -1,14 +1,14 @@
 .subckt bias_mirror IBIAS VBP VCAS VFB VBD RG VLN VDD VSS
 
 * every mirror is built from one finger size per family to stay in one model bin:
-* nmos w=1 l=4, pmos w=2 l=4, nanoamp pmos w=1 l=4, loop nmos w=1 l=1, reset w=1 l=1
+* nmos w=1 l=4, pmos w=2 l=3, nanoamp pmos w=1 l=4, loop nmos w=1 l=1, reset w=1 l=1
 
 * reference, 1 uA from the IBIAS pin, 125 nA a finger
 XMREF IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pmos reference, one load unit at 1 uA from eight nmos units
 XMNP VBPR IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMPREF VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPREF VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference filter, about 200 kOhm into the 7 pF on VBP
 * The load mirrors the reference 22 times, so its noise would otherwise be the
@@ -17,12 +17,12 @@ XMPREF VBPR VBPR VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58
 XMRBP VBPR VDD VBP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * discriminator bias, 1 uA into its w=2 l=2 diode
-XMPD VBD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPD VBD VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMND VBD VBD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode bias, 1 uA into a narrow long diode that tracks VT and leaves
 * about 0.24 V across the input device at every corner
-XMPC VCAS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPC VCAS VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNC VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * input replica at two thirds of the input device's current density
@@ -30,7 +30,7 @@ XMNC VCAS VCAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 ad=0.12 as=0.12 pd=1.4
 * on RG, so the reset device rests with that reverse drop. At zero drop the
 * noise rises by a fifth, and at 40 mV the opposite charge of a falling
 * injection edge rebounds through the reset device past the threshold.
-XMPR RG VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=4 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPR RG VBP VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=3 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRC RG VCAS RCS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRI RCS RG VSS VSS sky130_fd_pr__nfet_01v8 W=2.8 L=0.5 nf=2 ad=0.81 as=0.81 pd=6.18 ps=6.18
 

@@ -4,13 +4,14 @@
 * about 1.5 nA at rest, the leakage plus the reset device's reverse current
 XMSRC IN VL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* preset diode, 32 source units at 31 nA
+* preset diode, 32 source units at 23 nA
 * With the filter capacitor uncharged the source mirrors this diode at about
-* 2 nA, so the channel works from power-up before the loop has trimmed it.
-* The transconductor's current also flows here, so the diode is kept at about
-* 1 MOhm to hold that proportional kick on VL under a millivolt.
+* 1.45 nA, near the current the loop settles at, so the channel counts from
+* power-up before the loop has trimmed it. The sink units are 0.75 um wide
+* for that ratio. The transconductor's current also flows here, so the diode
+* is kept near 1.3 MOhm to hold that proportional kick on VL near a millivolt.
 XMPRE VPRE VPRE VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=32 ad=9.28 as=9.28 pd=66.58 ps=66.58
-XMPSINK VPRE VLN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPSINK VPRE VLN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=1 nf=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * loop filter, 0.5 pF
 * Referenced to the preset diode rather than a rail, so VL comes up with the

@@ -14,11 +14,11 @@ set devices {
     XMND      n  2     2     1   VSS    VBD    VBD    VSS
     XMNC      n  0.42  8     1   VSS    VCAS   VCAS   VSS
     XMRBP     n  0.42  8     1   VBP    VBPR   VDD    VSS
-    XMPREF    p  2     4     1   VDD    VBPR   VBPR   VDD
-    XMPD      p  2     4     1   VDD    VBD    VBP    VDD
-    XMPC      p  2     4     1   VDD    VCAS   VBP    VDD
-    XMPR_a    p  2     4     1   VDD    RG     VBP    VDD
-    XMPR_b    p  2     4     1   VDD    RG     VBP    VDD
+    XMPREF    p  2     3     1   VDD    VBPR   VBPR   VDD
+    XMPD      p  2     3     1   VDD    VBD    VBP    VDD
+    XMPC      p  2     3     1   VDD    VCAS   VBP    VDD
+    XMPR_a    p  2     3     1   VDD    RG     VBP    VDD
+    XMPR_b    p  2     3     1   VDD    RG     VBP    VDD
     XMRC      n  1     0.3   1   RCS    RG     VCAS   VSS
     XMRI      n  1.4   0.5   2   VSS    RCS    RG     VSS
     XMPNA_a   p  1     4     4   VDD    PNA    PNA    VDD
@@ -36,8 +36,8 @@ set devices {
     XMCCAS    n  12    12    1   VSS    VSS    VCAS   VSS
     XMIN      n  2     0.5   10  VSS    CS     IN     VSS
     XMCAS     n  1     0.3   10  CS     AMP    VCAS   VSS
-    XMLOAD_a  p  2     4     11  VDD    AMP    VBP    VDD
-    XMLOAD_b  p  2     4     11  VDD    AMP    VBP    VDD
+    XMLOAD_a  p  2     3     11  VDD    AMP    VBP    VDD
+    XMLOAD_b  p  2     3     11  VDD    AMP    VBP    VDD
     XCC       n  2.5   1     1   VSS    VSS    AMP    VSS
     XMCF      n  4     0.15  1   FB     FB     IN     VSS
     XMFB      n  1     1     1   IN     FB     VFB    VSS
@@ -51,8 +51,8 @@ set devices {
     XMSINK_b  n  1     4     8   VSS    OUT    IBIAS  VSS
     XMSRC     p  1     1     2   VDD    IN     VL     VDD
     XMPRE     p  1     1     32  VDD    VPRE   VPRE   VDD
-    XMPSINK_a n  1     1     4   VSS    VPRE   VLN    VSS
-    XMPSINK_b n  1     1     4   VSS    VPRE   VLN    VSS
+    XMPSINK_a n  0.75  1     4   VSS    VPRE   VLN    VSS
+    XMPSINK_b n  0.75  1     4   VSS    VPRE   VLN    VSS
     XMTAIL    n  1     16    1   VSS    TAIL   VLN    VSS
     XMSENSE   n  2     4     2   TAIL   VL     FB     VSS
     XMREFIN   n  2     4     2   TAIL   MIRROR RG     VSS
@@ -72,8 +72,8 @@ set devices {
     DN_2      n  1     4     1   VSS    VSS    VSS    VSS
     DN_3      n  1     1     1   VSS    VSS    VSS    VSS
     DN_4      n  1     1     1   VSS    VSS    VSS    VSS
-    DP_1      p  2     4     1   VDD    VDD    VDD    VDD
-    DP_2      p  2     4     1   VDD    VDD    VDD    VDD
+    DP_1      p  2     3     1   VDD    VDD    VDD    VDD
+    DP_2      p  2     3     1   VDD    VDD    VDD    VDD
     DP_3      p  1     4     1   VDD    VDD    VDD    VDD
     DP_4      p  1     4     1   VDD    VDD    VDD    VDD
 }
@@ -82,7 +82,7 @@ set devices {
 # name   w   l   top  bottom
 set capacitors {
     XCL    16  16  VL   VPRE
-    XCBOT  7   7   BOT  VSS
+    XCBOT  8   8   BOT  VSS
     XCINJ  2   2   IN   BOT
 }
 
