@@ -487,8 +487,16 @@ L=2 ones and lower the load's noise, but they also raise the open-loop gain,
 which took 0.3 fF out of the effective feedback and slowed the rise, so the
 band limit was made smaller at the same time.
 
+The drop and band-limit changes that followed for the falling-edge rebound
+and the extracted core (see below) lowered the noise further. The final
+schematic, now without estimated wire loads (``noise`` with ``--schematic``),
+gives 68.7, 72.7, 74.9 and 73.9 e- at tt, ss_cold, ss_hot and ff_hot and
+76.0 e- at ff, 1.62 V, 70 C, and the extracted core gives the figures in the
+README.
+
 Each device's share of the kept schematic below is its integrated output
 noise from the same .noise run divided by the channel's gain at that corner.
+It was taken on the design with the 40 mV drop, before those changes.
 
 .. list-table::
    :header-rows: 1
@@ -573,8 +581,11 @@ capacitor.
      - 21.3 / 16.2 mV
      - 40.6 mV/ke-
 
-The kept point trades the last of the gain margin at ss_cold for a rebound
-that stays under 85% of the threshold. A slower return edge of the injection
+The kept point traded the last of the gain margin at ss_cold for a rebound
+that stays under 85% of the threshold. With the L=3 mirror units that
+followed, the gain at ss_cold is 43.3 mV/ke- and the rebound there 15.1 mV
+against a threshold 17.3 mV above the baseline (inject bench), 9.2 mV against
+21.0 mV at tt. A slower return edge of the injection
 bottom plate would remove the rebound, but a MOS resistor of about 1 MOhm
 cannot hold its value over the 0.3 to 1.2 V range of INJ_HI, and a weaker
 high-level switch carries more channel charge onto the bottom plate.
@@ -598,8 +609,9 @@ The first extraction of the core (drawn from the schematic with Iex at
 30 fF on AMP and 46 fF on OUT, 23 fF of it the follower's p-well against its
 deep n-well. The gain at ss_cold fell from 52.5 to 42.4 mV/ke- and the walk
 at ss_hot rose from 13.2 to 14.5 ns. The band-limit capacitor was cut from
-W=4 to W=2.5 to give back the rise time, which left the walk at 14.0 ns and
-the noise at 76.6 e- at worst.
+W=4 to W=2.5 to give back the rise time. With the later changes (L=3
+mirror units, see Headroom with slow pfets) the walk is 13.7 ns and the noise
+77.0 e- at worst.
 
 Layout
 ------
@@ -631,14 +643,144 @@ generators in Magic.
 Start-up at ff_hot
 ------------------
 
-After a 1 us supply ramp the start-up bench counts 16 of 16 pulses at tt,
-ss_cold and ss_hot but 15 at ff_hot. HIT last falls 5.9 to 6.6 us after the
-ramp starts, and the first pulse comes at 10 us. OUT then sits 31 mV (tt) to
-52 mV (ff_hot) under its final baseline for about 40 us. The preset source
-current (about 2 nA) lies above the 1.5 nA that the loop settles at, and the
-transconductor winds VL down while its mirror node comes down from VDD.
-A smaller preset sink was tried and broke the drawn wiring (see Layout), so
-the row stands in the pending list.
+After a 1 us supply ramp the start-up bench first counted 16 of 16 pulses at
+tt, ss_cold and ss_hot but 15 at ff_hot. HIT last falls 5.9 to 6.6 us after
+the ramp starts, and the first pulse comes at 10 us. OUT then sat 31 mV (tt)
+to 52 mV (ff_hot) under its final baseline for about 40 us, because the
+preset source current (about 2 nA) lay above the 1.5 nA that the loop settles
+at, and the transconductor winds VL down while its mirror node comes down
+from VDD. A sink of six units broke the drawn wiring (see Layout). The eight
+sink units are now 0.75 um wide instead of 1 um, which puts the preset near
+1.45 nA, and the bench counts 16 of 16 at every corner with OUT 23 mV (tt)
+and 47 mV (ff_hot) under its final baseline at the first pulse.
+
+Headroom with slow pfets
+------------------------
+
+The crossing run on the extracted core (``make crossings``) gave
+37.8 mV/ke- at fs, 1.62 V, 0 C, under the specification's 40 mV/ke-. The L=4
+PMOS mirror units need about 0.21 V above saturation, and with slow pfets the
+load had 79 mV of margin left at the 1.63 ke- peak, so the open-loop gain
+fell. The mirror units are now L=3. That corner gives 40.6 mV/ke- and ss_cold
+43.3 mV/ke- (from 40.6), for 0.5 e- more noise at tt.
+
+The same run gave a zero-charge injection glitch of 208.7 e- at sf, 1.98 V,
+70 C, over the project's 200 e-. The bottom-plate reservoir grew from
+7 um x 7 um to 8 um x 8 um and the glitch there is 167 e-.
+
+Crossings
+---------
+
+Each block's shortest bench ran once at the crossings that the
+specification's ranges allow, from ``make crossings``
+(signoff/crossings/sweptcharge_crossings.toml, which CI does not run), with
+the core extracted from its layout and the discriminator and the injection
+block on their schematics. Every row is met at every crossing except the
+noise stretch row. The first run found two misses, which were mended and are
+described under Headroom with slow pfets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gain (mV/ke-)
+     - Rise (ns)
+     - Noise (e-)
+     - Return (ns)
+     - Phase margin (deg)
+     - Trip at 0.55 V (mV)
+     - Discriminator walk (ns)
+     - Zero-charge glitch (e-)
+   * - ss, 1.98 V, 0 C, passives high
+     - 55.6
+     - 20.0
+     - 66.6
+     - 429
+     - 82.2
+     - -0.9
+     - 2.6
+     - 139
+   * - ss, 1.98 V, 70 C, passives high
+     - 55.0
+     - 21.3
+     - 73.8
+     - 437
+     - 81.5
+     - -1.2
+     - 2.1
+     - 121
+   * - ss, 1.62 V, 0 C, passives low
+     - 43.5
+     - 19.4
+     - 73.6
+     - 490
+     - 94.8
+     - -0.4
+     - 3.1
+     - 83
+   * - ff, 1.62 V, 70 C, passives low
+     - 49.9
+     - 21.0
+     - 77.1
+     - 464
+     - 85.7
+     - -0.9
+     - 1.5
+     - 92
+   * - ff, 1.62 V, 0 C, passives low
+     - 49.4
+     - 18.1
+     - 70.2
+     - 454
+     - 87.4
+     - -0.6
+     - 1.6
+     - 94
+   * - ff, 1.98 V, 70 C, passives high
+     - 52.1
+     - 20.5
+     - 76.9
+     - 437
+     - 82.8
+     - -1.7
+     - 1.3
+     - 145
+   * - fs, 1.62 V, 0 C
+     - 40.6
+     - 18.7
+     - 75.8
+     - 503
+     - 98.2
+     - -0.7
+     - 3.0
+     - 94
+   * - fs, 1.98 V, 70 C
+     - 53.7
+     - 20.8
+     - 73.8
+     - 444
+     - 82.2
+     - -1.6
+     - 1.8
+     - 122
+   * - sf, 1.62 V, 0 C
+     - 50.7
+     - 19.6
+     - 70.0
+     - 449
+     - 86.4
+     - -0.2
+     - 1.9
+     - 134
+   * - sf, 1.98 V, 70 C
+     - 53.7
+     - 21.2
+     - 75.9
+     - 432
+     - 82.0
+     - -1.1
+     - 1.6
+     - 167
 
 Benches and figure script
 -------------------------

@@ -289,10 +289,13 @@ mirror units), worked by hand, and simulated nothing.
      - Found by simulation: the transconductor's mirror node started at
        VDD and took over 100 us to come down at a third of a nanoampere,
        so the sense side alone pulled VL away. The mirror units are now
-       4 um2, and OUT stays within 17 mV of its final baseline from 6 us
-       after the ramp. The datasheet is to give the settling time.
-     - ``startup`` at every corner. Counting 800 e- during start-up and
-       start-up under mismatch are not run yet.
+       4 um2 and the preset lands near 1.45 nA, near the settled source
+       current. At the first pulse, 10 us after the ramp, OUT is still
+       23 mV (tt) to 47 mV (ff_hot) under its final baseline, which
+       1.63 ke- clears and 800 e- may not. The datasheet is to give the
+       settling time.
+     - ``startup`` at every corner, 16 of 16 at 1.63 ke-. Counting 800 e-
+       during start-up and start-up under mismatch are not run yet.
    * - C2
      - Start-up with 0, 1.5 or 3 nA of leakage begins 11 to 20 mV off the
        final baseline, or railed at 3 nA for about 24 us.
@@ -305,10 +308,13 @@ mirror units), worked by hand, and simulated nothing.
        replica spread Iex from 0.54 to 1.85 nA at 3 sigma and the baseline
        by 5 mV rms.
      - Uses most of the return margin and of the dispersion stretch row.
-     - Replica units raised to 1.3 nA. The pair is 16 um2 a side, but the
-       mirror units became 4 um2 for start-up (C1), so the offset grew.
-     - ``recovery_mismatch`` (709 ns worst at ss_cold on the schematic)
-       and the dispersion rows.
+     - The pair is 16 um2 a side, but the mirror units became 4 um2 for
+       start-up (C1), so the offset grew. The replica units stay at 1 nA,
+       because a larger Iex raised the rebound of the falling injection
+       edge past the threshold (Design notes, Rebound after the falling
+       injection edge).
+     - ``recovery_mismatch`` (792 ns worst at ss_cold on the extracted
+       core) and the dispersion rows (159 e- at ss_cold, stretch, unmet).
    * - C4
      - The leakage loop's own stability is never shown, because the loop
        bench opens it together with the amplifier loop at FB.

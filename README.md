@@ -70,33 +70,35 @@ specification's.
 
 | Figure | tt | Worst corner | Limit | Bench | View |
 |---|---|---|---|---|---|
-| Charge gain at 1.63 ke- | 53.3 mV/ke- | 40.6 (ss_cold) | at least 40 mV/ke- | pulse | extracted core |
-| Charge gain of the core alone | 53.5 mV/ke- | 40.7 (ss_cold) | at least 40 mV/ke- | core_pulse | extracted core |
-| Rise time 10-90% at 1.63 ke- | 20.4 ns | 23.0 (ss_hot) | at most 30 ns | pulse | extracted core |
-| Equivalent noise charge, integrated .noise estimate | 69.7 e- | 76.6 (ss_hot) | at most 90 e- | noise | extracted core |
-| Effective feedback capacitance | 2.70 fF | 3.19 (ss_cold) | at most 4 fF | loop | extracted core |
-| Time walk, 800 e- to 8 ke- | 12.1 ns | 13.9 (ss_hot) | at most 15 ns | walk | extracted core, schematic discriminator |
-| Return to 5% after 1.63 ke- | 434 ns | 495 (ss_cold) | at most 1000 ns | recovery | extracted core |
-| Phase margin | 82.6 deg | 81.7 (ff_hot) | at least 50 deg | loop | extracted core |
-| Supply current, IBIAS included | 36.7 uA | tt only | at most 40 uA | supply | extracted core, schematic discriminator |
+| Charge gain at 1.63 ke- | 52.9 mV/ke- | 43.3 (ss_cold) | at least 40 mV/ke- | pulse | extracted core |
+| Charge gain of the core alone | 53.2 mV/ke- | 43.4 (ss_cold) | at least 40 mV/ke- | core_pulse | extracted core |
+| Rise time 10-90% at 1.63 ke- | 19.6 ns | 21.9 (ss_hot) | at most 30 ns | pulse | extracted core |
+| Equivalent noise charge, integrated .noise estimate | 70.9 e- | 77.0 (ss_hot) | at most 90 e- | noise | extracted core |
+| Effective feedback capacitance | 2.75 fF | 3.12 (ss_cold) | at most 4 fF | loop | extracted core |
+| Time walk, 800 e- to 8 ke- | 11.9 ns | 13.7 (ss_hot) | at most 15 ns | walk | extracted core, schematic discriminator |
+| Return to 5% after 1.63 ke- | 441 ns | 488 (ss_cold) | at most 1000 ns | recovery | extracted core |
+| Phase margin | 83.7 deg | 82.8 (ff_hot) | at least 50 deg | loop | extracted core |
+| Supply current, IBIAS included | 37.2 uA | tt only | at most 40 uA | supply | extracted core, schematic discriminator |
 | Hits for 16 x 800 e-, 16 x 1.63 ke-, false hits | 16, 16, 0 | 16, 16, 0 | 16, 16 and 0 | count | extracted core, schematic discriminator |
 | Same at 1.5 nA of detector leakage | 16, 16, 0 | 16, 16, 0 | 16, 16 and 0 | count_leak | extracted core, schematic discriminator |
-| Hits after a 1 us supply ramp, 16 x 1.63 ke- from 10 us | 16 | 15 (ff_hot) | 16 | startup | extracted core, schematic discriminator |
+| Hits after a 1 us supply ramp, 16 x 1.63 ke- from 10 us, false hits | 16, 0 | 16, 0 | 16 and 0 | startup | extracted core, schematic discriminator |
 | Leakage loop overshoot after a 0.2 nA step | 0.004% | 0.02% (ss_hot) | at most 16% | leak_step | extracted core |
-| Return of every mismatch sample, 30 samples | 649 ns | 769 (ss_cold) | at most 1000 ns | mismatch | extracted core |
+| Leakage loop settling to 10% after that step | 119 us | 150 (ss_hot) | at most 300 us | leak_step | extracted core |
+| Return of every mismatch sample, 30 samples | 685 ns | 792 (ss_cold) | at most 1000 ns | mismatch | extracted core |
 | Hits from a zero-charge injection, every mismatch sample | 0 | 0 | 0 | mismatch | extracted core, schematic discriminator |
 | Hits from the rising and falling INJ_EN edges | 1, 0 | tt only | 1 and 0 | inject | extracted core, schematic discriminator |
-| Untrimmed threshold dispersion (stretch) | 137 e- | 169 (ss_cold) | at most 100 e- | mismatch | extracted core, schematic discriminator |
-| Noise (stretch) | 69.7 e- | 76.6 (ss_hot) | at most 60 e- | noise | extracted core |
+| Untrimmed threshold dispersion (stretch) | 136 e- | 159 (ss_cold) | at most 100 e- | mismatch | extracted core, schematic discriminator |
+| Noise (stretch) | 70.9 e- | 77.0 (ss_hot) | at most 60 e- | noise | extracted core |
 
-The start-up row misses at ff_hot and stands in `signoff/pending` with the test
-mode, the sequencer, the model and the datasheet, which are not built yet. The
-two stretch rows are unmet and gate nothing. Mismatch runs at tt, ss_cold and
-ss_hot.
+The test mode, the sequencer, the model and the datasheet are not built yet
+and stand in `signoff/pending`. The two stretch rows are unmet and gate
+nothing. Mismatch runs at tt, ss_cold and ss_hot. The crossing corners of the
+specification's ranges are run by `make crossings` outside CI, and their table
+is in the design notes.
 
-The drawn core is 143.4 um x 116.0 um (16,641 um2) with 1090 fF of extracted
+The drawn core is 124.3 um x 116.0 um (14,425 um2) with 1046 fF of extracted
 wiring capacitance in all. IN carries 9.2 fF of it, 0.35 fF of which to FB,
-the amplifier node 30 fF and OUT 46 fF, half of that the follower's p-well
+the amplifier node 29 fF and OUT 46 fF, half of that the follower's p-well
 against its deep n-well (`signoff extract signoff/csa_core.toml`). The layout
 is drawn by `layout/csa_core.tcl` and pictured in `doc/csa_core_layout.png`.
 
