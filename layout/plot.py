@@ -1,8 +1,3 @@
-"""Draw a GDS cell as a PNG with the PDK's layer colours.
-
-usage: python plot.py LAYOUT.gds IMAGE.png
-"""
-
 import os
 import sys
 
