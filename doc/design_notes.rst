@@ -341,14 +341,18 @@ and W=0.42 L=3 95.1 e- with 50 degrees of phase margin), while threshold
 mismatch grows fast below 1 um2. Forty seeds of a lone diode-connected device
 at 1 nA gave sigma(VGS) of 15.0 mV at 0.5 x 0.5 um, 5.1 mV at 1 x 1 um,
 8.2 mV at 0.42 x 1.5 um and 1.9 mV at 2 x 2 um. The reset device therefore
-keeps W=1 L=1 and rests at a reverse drop of 35 to 45 mV.
+keeps W=1 L=1. At this step it rested at a reverse drop of 35 to 45 mV,
+which the falling-edge rebound later cut to 16 to 23 mV (see Rebound after
+the falling injection edge).
 
 With the reverse drop taken from the reference, the reset device's current is
 Irep [exp((RG - IN)/Vt) - exp((RG - OUT)/Vt)], so at rest it carries about
 0.75 Irep from IN to OUT, and a pulse discharges Cf with exactly Irep above
 that. The input device's mismatch against its replica moves only the rest
 current, and the source supplies whatever the rest current and the leakage
-need.
+need. The table is of this step (24 replica units on the schematic with
+estimated wire loads). The final design has 32 units at about 1 nA and its
+figures are in the README.
 
 .. list-table::
    :header-rows: 1

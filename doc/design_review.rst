@@ -189,7 +189,9 @@ Review of the first channel
      - 0.25 nA more leakage stopped counting at ss_cold.
      - A real sensor's leakage moves with temperature and dose.
      - The leakage loop supplies any leakage from zero up at rest.
-     - Project rows on ``count_leak`` (1.5 nA) at every corner.
+     - Project rows ``leak_count_mip``, ``leak_count_ref`` and
+       ``leak_false_hits`` on the ``count_leak`` bench (1.5 nA) at every
+       corner.
    * - L5
      - Untrimmed thresholds spread with sigma 173 e- at tt, and the
        mismatch bench kept VTH below the ss_cold baseline.
@@ -205,7 +207,7 @@ Review of the first channel
      - Blocks the zero-charge screen on real dies.
      - Less dispersion. Each mismatch sample gets one zero-charge edge pair
        at the nominal threshold.
-     - Project row ``zero_injection`` at tt, ss_cold and ss_hot.
+     - Project row ``zero_injection_mismatch`` at tt, ss_cold and ss_hot.
    * - L7
      - False HIT edges while the supply ramps.
      - The sequencer could count them.
@@ -239,8 +241,8 @@ Review of the reset change
      - The filter capacitor is referenced to a preset diode that mirrors
        the expected source current, so the filter node comes up with the
        supply at its working level, and the nanoamp bias units are short.
-     - Project rows on ``startup`` at every corner: a 1 us supply ramp,
-       then 16 pulses counted within 50 us.
+     - Project rows ``startup_hits`` and ``startup_false_hits`` at every
+       corner: a 1 us supply ramp, then 16 pulses counted within 50 us.
    * - P2
      - Iex follows the sense offset through an exponential, and sensing
        IN adds capacitance to IN.
