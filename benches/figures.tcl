@@ -36,9 +36,15 @@ proc require {values names path} {
 
 # rest level of OUT before the charge, checked against a dead or railed reset
 proc baseline {t out in start} {
-    set base [measure::window_mean $t $out [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
-    set input [measure::window_mean $t $in [expr {$start - 200e-9}] [expr {$start - 10e-9}]]
+    lassign [rest_levels $t $out $in $start] base input
     return [list $base [rest_check $base $input]]
+}
+
+# mean OUT and IN over the 190 ns before start
+proc rest_levels {t out in start} {
+    set from [expr {$start - 200e-9}]
+    set to [expr {$start - 10e-9}]
+    return [list [measure::window_mean $t $out $from $to] [measure::window_mean $t $in $from $to]]
 }
 
 proc rest_check {base input} {
@@ -181,20 +187,13 @@ proc sum {values} {
     return $total
 }
 
-proc bench_count {directory {guarded 1}} {
+proc bench_count {directory} {
     set values [scalars [file join $directory count_scalars.txt]]
     require $values {threshold vdd leakage mip_start ref_start period pulses} count_scalars.txt
     set table [measure::read_table [file join $directory count.dat] {v(hit) v(xdut.out) v(in) i(vleak)}]
     set t [dict get $table time]
     set mip_start [dict get $values mip_start]
-    set from [expr {$mip_start - 200e-9}]
-    set to [expr {$mip_start - 10e-9}]
-    set base [measure::window_mean $t [dict get $table v(xdut.out)] $from $to]
-    set input [measure::window_mean $t [dict get $table v(in)] $from $to]
-    set problem [rest_window $base $input]
-    if {$guarded && $problem ne ""} {
-        error $problem
-    }
+    lassign [baseline $t [dict get $table v(xdut.out)] [dict get $table v(in)] $mip_start] base drop
     set leak [leakage $t [dict get $table i(vleak)] $mip_start [dict get $values leakage]]
     set edges [measure::crossings $t [dict get $table v(hit)] [expr {[dict get $values vdd] / 2.0}] rise]
     set period [dict get $values period]
@@ -209,22 +208,16 @@ proc bench_count {directory {guarded 1}} {
     measure::figure threshold_v [dict get $values threshold]
     measure::figure baseline_v $base
     measure::figure leak_na $leak
-    if {!$guarded} {
-        measure::figure reset_drop_mv [expr {($base - $input) * 1000.0}]
-        measure::figure off_window [expr {$problem ne ""}]
-    }
 }
 
-# The same deck body at a higher leakage, which its scalars name. The reset
-# window is drawn for 1 nA, so here the counts judge the channel and the
-# window is only printed.
+# the same deck body at a higher leakage, which its scalars name
 proc bench_count_leak {directory} {
-    bench_count $directory 0
+    bench_count $directory
 }
 
-# Every rising HIT edge outside a pulse window is false, from the start of
-# the supply ramp on. The channel may still be settling before the first
-# pulse, so its rest level is printed but not held to the reset window.
+# From the first pulse on, every rising HIT edge outside a pulse window is
+# false. The channel may still be settling before the first pulse, so its
+# rest level is printed but not held to the reset window.
 proc bench_startup {directory} {
     set values [scalars [file join $directory startup_scalars.txt]]
     require $values {threshold vdd ramp_end first_pulse period pulses} startup_scalars.txt
@@ -370,10 +363,9 @@ proc bench_mismatch {directory} {
     set table [measure::read_table [file join $directory mismatch_pulse.dat] {v(xdut.out) v(in) i(vleak)}]
     set t [dict get $table time]
     set out [dict get $table v(xdut.out)]
+    lassign [rest_levels $t $out [dict get $table v(in)] $start] base input
     set from [expr {$start - 200e-9}]
     set to [expr {$start - 10e-9}]
-    set base [measure::window_mean $t $out $from $to]
-    set input [measure::window_mean $t [dict get $table v(in)] $from $to]
     set drop [expr {($base - $input) * 1000.0}]
     set off_window [expr {[rest_window $base $input] ne ""}]
 

@@ -815,7 +815,6 @@ namespace eval ::benchfig {
         figures count_leak [count_folder $all16 $all16 {} 1.5e-9 1.5e-9]
     } -match figures -result {
         hits_mip 16 hits_ref 16 false_hits 0 threshold_v 0.7 baseline_v 0.68 leak_na 1.5
-        reset_drop_mv -30 off_window 0
     }
 
     test count_leak-1.2 {1 nA flowing where 1.5 nA was asked} -body {
@@ -830,15 +829,11 @@ namespace eval ::benchfig {
         figures count_leak [count_folder $all16 $miss6 {100000} 1.5e-9 1.5e-9]
     } -match figures -result {
         hits_mip 16 hits_ref 15 false_hits 1 threshold_v 0.7 baseline_v 0.68 leak_na 1.5
-        reset_drop_mv -30 off_window 0
     }
 
-    test count_leak-1.6 {a reset drop of -100 mV is printed, the counts judge} -body {
+    test count_leak-1.6 {a reset drop of -100 mV stops the 1.5 nA count} -body {
         figures count_leak [count_folder $miss6 $all16 {} 1.5e-9 1.5e-9 0.78]
-    } -match figures -result {
-        hits_mip 15 hits_ref 16 false_hits 0 threshold_v 0.7 baseline_v 0.68 leak_na 1.5
-        reset_drop_mv -100 off_window 1
-    }
+    } -returnCodes error -match glob -result {reset drop OUT - IN of -100.00 mV lies outside -80 to 10 mV*}
 
     test count_leak-1.7 {the same drop stops the 1 nA count} -body {
         figures count [count_folder $all16 $all16 {} 1e-9 1e-9 0.78]
