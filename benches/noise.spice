@@ -12,6 +12,10 @@ inoise in 0 dc 0 ac 1
 
 * integrated output noise, 1 kHz to 1 GHz, before any save list narrows the output
 noise v(xdut.out) inoise dec 20 1k 1g
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.dat onoise_spectrum
 setplot noise2
 let total = onoise_total
 echo "output_noise $&total" > noise_scalars.txt

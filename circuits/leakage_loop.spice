@@ -10,6 +10,8 @@ XMSRC IN VL VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=1 nf=2 ad=0.58 as=0.58 pd=4.58
 * power-up before the loop has trimmed it. The sink units are 0.75 um wide
 * for that ratio. The transconductor's current also flows here, so the diode
 * is kept near 1.3 MOhm to hold that proportional kick on VL near a millivolt.
+* The drawn core adds about 7 fF from FB onto VL and VPRE, which kicks VL by
+* about 7 mV after 1.63 ke- at ss_hot and decays through this diode.
 XMPRE VPRE VPRE VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=32 ad=9.28 as=9.28 pd=66.58 ps=66.58
 XMPSINK VPRE VLN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=1 nf=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
 

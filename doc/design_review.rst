@@ -60,8 +60,9 @@ First review
        1.63 ke-.
      - Blocks the model row.
      - The model's reset is Iex (1 - exp(-v/Vt)).
-     - Not built yet. The model row and its unit test are listed in
-       signoff/pending.
+     - ``model`` at every corner (gain_error_pct) and the step tests of the
+       model in the project's test suite, which include the saturating fall
+       against an integration done in the test.
    * - R6
      - The threshold dispersion budget leaves out the load against its
        mirror, the reset device against its replica and the discriminator
@@ -88,8 +89,9 @@ First review
        core.
      - Risks the faults check.
      - Circuit faults patch the layout script too and rebuild the core.
-     - Not built yet, because the core is not drawn. Listed in
-       signoff/pending.
+     - The faults wide_reset_replica and feedback_capacitor_slip patch the
+       circuit and layout/csa_core.tcl alike, and their build redraws the
+       core (``make layout``).
 
 Second review
 -------------
@@ -111,17 +113,20 @@ Second review
      - Blocks the production test on real silicon.
      - The sequencer counts at most one hit in each injection period, in both
        bursts.
-     - Not built yet. The rule and a logic-bench case with a chattering HIT
-       are listed with the sequencer in signoff/pending.
+     - The logic bench's case chattering_hit (four edges a period count
+       once), and the model's own chatter on its trailing edge during the
+       bench's 64-injection burst. ``testmode`` at every corner.
    * - S2
      - Mismatch between the reset device and its replica can take the reset
        current below its window. No corner run contains mismatch.
      - Risks a share of untrimmed dies being slow or dead.
      - Every mismatch sample prints its baseline, reset drop and return time,
-       and a sample whose reset is off its window fails the run. The sizing
-       that keeps Iex above 0.5 nA at 3 sigma is open.
-     - ``mismatch`` with the project's row ``recovery_mismatch``, which
-       misses and is listed in signoff/pending.
+       and a sample whose reset is off its window fails the run. The
+       leakage loop (Review of the reset change) keeps the reset current at
+       one replica unit under mismatch.
+     - ``mismatch`` with the project's rows ``recovery_mismatch`` and
+       ``reset_window_mismatch`` at tt, ss_cold and ss_hot (792 ns worst,
+       at ss_cold, no sample off its window).
    * - S3
      - A signed model error or a signed walk passes a row that has only a
        maximum.
@@ -129,7 +134,8 @@ Second review
      - Walk is the absolute difference of the two delays. The model's figure
        is the absolute error.
      - The measurement tests check walk with unequal delays in both orders.
-       The model is not built yet and its rule is listed with it.
+       ``model`` prints the absolute error, and the model bench's tests
+       check it with the model both above and below the transistors.
    * - S4
      - A loop bench built from the blocks alone sees neither the wiring nor
        the discriminator's load on OUT.
@@ -213,14 +219,17 @@ Review of the first channel
      - The sequencer could count them.
      - The sequencer counts only after start, and the datasheet gives the
        settling time.
-     - Not covered yet. The sequencer and the datasheet are not built
-       (signoff/pending).
+     - The logic bench's cases hits_before_start (hits through reset and
+       while idle) and hits_before_injection (hits after start but ahead of
+       the first injection). The settling time after power-up is in the
+       datasheet (Power-up), from the bench settle.
    * - L8
      - After 8 ke- the channel is blind for 1.4 to 2.2 us.
      - A user needs the dead time.
      - None in the circuit. The datasheet gives time over threshold and
        dead time against charge.
-     - Not covered yet. The datasheet is not written (signoff/pending).
+     - The datasheet's table of delay, time over threshold and dead time
+       from 800 e- to 40 ke- at every corner (bench dead_time).
 
 Review of the reset change
 --------------------------
@@ -296,15 +305,19 @@ mirror units), worked by hand, and simulated nothing.
        23 mV (tt) to 47 mV (ff_hot) under its final baseline, which
        1.63 ke- clears and 800 e- may not. The datasheet is to give the
        settling time.
-     - ``startup`` at every corner, 16 of 16 at 1.63 ke-. Counting 800 e-
-       during start-up and start-up under mismatch are not run yet.
+     - ``startup`` at every corner, 16 of 16 at 1.63 ke-, and the settling
+       time in the datasheet (bench settle). Counting 800 e- during start-up
+       and start-up under mismatch are not run.
    * - C2
      - Start-up with 0, 1.5 or 3 nA of leakage begins 11 to 20 mV off the
        final baseline, or railed at 3 nA for about 24 us.
      - Outside the specification's 1 nA condition.
      - None needed for the specification. The datasheet is to give start-up
        time against leakage.
-     - Not run yet.
+     - ``startup`` and ``settle`` at 0.01 nA and 3 nA at every corner, in
+       the datasheet (Power-up). At 3 nA counting starts 25 us (tt) to
+       42.5 us (ss_cold) after the ramp, and at 0.01 nA the baseline is
+       still 5 to 8 mV off after 300 us.
    * - C3
      - The transconductor's offset and the reset device against its
        replica spread Iex from 0.54 to 1.85 nA at 3 sigma and the baseline
@@ -322,7 +335,9 @@ mirror units), worked by hand, and simulated nothing.
        bench opens it together with the amplifier loop at FB.
      - Gap in the stability check.
      - None yet. By hand it crosses at 0.7 to 3.4 kHz with about 80 degrees.
-     - Not covered yet. Listed in signoff/pending with a break at VL.
+     - ``leak_step``: the overshoot after a 0.2 nA leakage step (at most
+       0.02%) and the settling to 10% (at most 150 us), project rows at every
+       corner.
    * - C5
      - The loop holds the mean of OUT, so the baseline falls with rate:
        1.63 ke- at 1 MHz lowers it 12 mV, and 8 ke- at 200 kHz makes
@@ -330,4 +345,6 @@ mirror units), worked by hand, and simulated nothing.
      - No rate row in the specification, sets the count-rate limit.
      - None in the circuit. The datasheet is to give the baseline shift
        against rate and charge.
-     - Not covered yet. Comes with the datasheet.
+     - The datasheet's rate table (bench rate at tt and ss_cold): 8 ke- at
+       100 kHz lowers the baseline by 635 e- at tt, so 800 e- is missed
+       there.
