@@ -38,7 +38,7 @@ channel:
 # a record for the design notes, not part of the sign-off
 CROSSINGS := ss_cold_hv,ss_hot_hv,ss_cold_low_passives,ff_hot_lv,ff_cold_lv,ff_hot_high_passives,fs_cold_lv,fs_hot_hv,sf_cold_lv,sf_hot_hv
 crossings: layout
-	$(SIGNOFF) sim signoff/crossings/sweptcharge_crossings.toml pulse recovery loop noise trip disc_delay inject_charge \
+	$(SIGNOFF) sim signoff/crossings/sweptcharge_crossings.toml pulse recovery loop noise trip disc_delay inject_charge inject model \
 		--corner $(CROSSINGS) --out build/crossings
 
 # records for the datasheet, outside the sign-off; the plots are drawn from them

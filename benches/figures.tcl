@@ -259,6 +259,16 @@ proc bench_startup {directory} {
     measure::figure startup_settle_us [expr {$settle * 1e6}]
     measure::figure threshold_v [dict get $values threshold]
     measure::figure baseline_v $base
+
+    # the first pulse of the counted run that ends the record, printed only
+    # when the last pulse is counted
+    set ready ""
+    for {set index [expr {[llength $hits] - 1}]} {$index >= 0 && [lindex $hits $index]} {incr index -1} {
+        set ready [lindex $starts $index]
+    }
+    if {$ready ne ""} {
+        measure::figure startup_ready_us [expr {$ready * 1e6}]
+    }
 }
 
 # .noise is small-signal, so the figure is an integrated estimate of the channel at rest
@@ -422,9 +432,41 @@ proc bench_mismatch {directory} {
     measure::figure pair_draw_mv $pair_draw
 }
 
+# INJ_LO stays at 0.42 V, where the switches settle in nanoseconds, and
+# INJ_HI lies above it by the step that injects 1630 e- at the corner's own
+# charge per volt. A charge per volt 40% off that of the nominal 9.245 fF
+# is a broken measurement, not a corner.
+proc injection_levels {charge_per_volt} {
+    set charge_per_volt [measure::number charge_per_volt $charge_per_volt]
+    set nominal [expr {9.245e-15 / 1.602176634e-19}]
+    if {$charge_per_volt < 0.6 * $nominal || $charge_per_volt > 1.4 * $nominal} {
+        error [format "injected charge per volt of %.4g e-/V lies outside 40%% of the nominal %.4g e-/V" \
+            $charge_per_volt $nominal]
+    }
+    set low 0.42
+    return [list $low [expr {$low + 1630.0 / $charge_per_volt}]]
+}
+
+# the levels a run used must be those its charge per volt asks for
+proc levels_check {charge_per_volt low high} {
+    lassign [injection_levels $charge_per_volt] want_low want_high
+    foreach name {INJ_LO INJ_HI} level [list $low $high] want [list $want_low $want_high] {
+        if {abs([measure::number $name $level] - $want) > 1e-5} {
+            error [format "%s of %.6f V is not the %.6f V that the charge per volt asks for" $name $level $want]
+        }
+    }
+    return [expr {($high - $low) * 1000.0}]
+}
+
+proc injected_ff {charge_per_volt} {
+    return [expr {$charge_per_volt * 1.602176634e-19 * 1e15}]
+}
+
 proc bench_inject {directory} {
     set values [scalars [file join $directory inject_scalars.txt]]
-    require $values {threshold vdd rise fall} inject_scalars.txt
+    require $values {threshold vdd rise fall charge_per_volt inj_lo inj_hi} inject_scalars.txt
+    set charge_per_volt [dict get $values charge_per_volt]
+    set step [levels_check $charge_per_volt [dict get $values inj_lo] [dict get $values inj_hi]]
     set table [measure::read_table [file join $directory inject.dat] {v(hit) v(xdut.out) v(in)}]
     set t [dict get $table time]
     lassign [baseline $t [dict get $table v(xdut.out)] [dict get $table v(in)] [dict get $values rise]] base drop
@@ -434,7 +476,151 @@ proc bench_inject {directory} {
     measure::figure inject_rise_hits $rising
     measure::figure inject_fall_hits $falling
     measure::figure inject_other_hits [dict get $result false_hits]
+    measure::figure cinj_ff [injected_ff $charge_per_volt]
+    measure::figure inj_step_mv $step
     measure::figure baseline_v $base
+}
+
+# count[7:0], MSB first, as read back through a bridge that puts an unknown
+# bit at mid-supply
+proc count_value {voltages vdd} {
+    set vdd [measure::number vdd $vdd]
+    if {[llength $voltages] != 8} {
+        error "count has [llength $voltages] bits, not 8"
+    }
+    set value 0
+    set bit 7
+    foreach voltage $voltages {
+        set voltage [measure::number count$bit $voltage]
+        if {$voltage < 0.2 * $vdd} {
+            set value [expr {2 * $value}]
+        } elseif {$voltage > 0.8 * $vdd} {
+            set value [expr {2 * $value + 1}]
+        } else {
+            error [format "count bit %d reads %.3f V, neither 0 nor 1" $bit $voltage]
+        }
+        incr bit -1
+    }
+    return $value
+}
+
+# The sequencer's own count is the figure. The record must show that each
+# burst fired exactly its injections at the INJ_EN pin, or a burst that never
+# ran would read a perfect zero.
+proc bench_testmode {directory} {
+    set rest [scalars [file join $directory testmode_threshold.txt]]
+    require $rest {vdd threshold gain baseline input} testmode_threshold.txt
+    set charge [scalars [file join $directory testmode_charge.txt]]
+    require $charge {charge_per_volt} testmode_charge.txt
+    set schedule [scalars [file join $directory testmode_schedule.txt]]
+    require $schedule {pulses half_period start_charge start_zero level_change inj_lo inj_hi} testmode_schedule.txt
+    set readback [scalars [file join $directory testmode_burst.txt]]
+    set names {done_charge done_zero}
+    foreach burst {charge zero} {
+        foreach bit {7 6 5 4 3 2 1 0} {
+            lappend names ${burst}_count$bit
+        }
+    }
+    require $readback $names testmode_burst.txt
+    dict with schedule {}
+    set vdd [dict get $rest vdd]
+    set base [dict get $rest baseline]
+    set gain [dict get $rest gain]
+    set drop [rest_check $base [dict get $rest input]]
+    if {!($gain > 0)} {
+        error "gain of $gain V per electron is not positive"
+    }
+    set step [levels_check [dict get $charge charge_per_volt] $inj_lo $inj_hi]
+
+    # each done follows its own start, and the first comes before the levels change
+    set done_charge [dict get $readback done_charge]
+    set done_zero [dict get $readback done_zero]
+    if {!($start_charge < $done_charge && $done_charge < $level_change)} {
+        error [format "the charge burst reported done at %.6g s, outside %.6g to %.6g s" \
+            $done_charge $start_charge $level_change]
+    }
+    if {!($start_zero < $done_zero)} {
+        error [format "the zero-charge burst reported done at %.6g s, before its start at %.6g s" \
+            $done_zero $start_zero]
+    }
+
+    set counts {}
+    foreach burst {charge zero} {
+        set voltages {}
+        foreach bit {7 6 5 4 3 2 1 0} {
+            lappend voltages [dict get $readback ${burst}_count$bit]
+        }
+        if {[catch {count_value $voltages $vdd} value]} {
+            error "$burst burst: $value"
+        }
+        lappend counts $value
+    }
+
+    set table [measure::read_table [file join $directory testmode_record.dat] {v(inj_en_seq) v(hit) v(xdut.out)}]
+    set t [dict get $table time]
+    set enable [dict get $table v(inj_en_seq)]
+    set half [expr {$vdd / 2.0}]
+    if {[lindex $t end] < $done_zero} {
+        error "the record ends before the zero-charge burst reported done"
+    }
+    set rises [measure::crossings $t $enable $half rise]
+    if {[llength $rises] != 2 * $pulses} {
+        error "INJ_EN rose [llength $rises] times in the record, not [expr {int(2 * $pulses)}]"
+    }
+    set injections {}
+    set hits {}
+    set shifts {}
+    set falls [measure::crossings $t $enable $half fall]
+    foreach burst {charge zero} from [list $start_charge $start_zero] to [list $done_charge $done_zero] {
+        set fired [llength [measure::crossings $t $enable $half rise $from $to]]
+        if {$fired != $pulses} {
+            error "the $burst burst fired $fired injections, not [expr {int($pulses)}]"
+        }
+        lappend injections $fired
+        lappend hits [llength [measure::crossings $t [dict get $table v(hit)] $half rise $from $to]]
+
+        # how far OUT lies from the baseline before the burst, 10 ns before each INJ_EN edge
+        set shift 0.0
+        foreach edge [concat $rises $falls] {
+            if {$edge > $from && $edge < $to} {
+                set level [measure::value_at $t [dict get $table v(xdut.out)] [expr {$edge - 10e-9}]]
+                set shift [expr {max($shift, abs($level - $base))}]
+            }
+        }
+        lappend shifts $shift
+    }
+
+    # HIT must stay high for two clock cycles to be counted
+    set widths {}
+    foreach rise [measure::crossings $t [dict get $table v(hit)] $half rise $start_charge $done_charge] {
+        set fall [lindex [measure::crossings $t [dict get $table v(hit)] $half fall $rise $done_charge] 0]
+        if {$fall ne ""} {
+            lappend widths [expr {$fall - $rise}]
+        }
+    }
+
+    measure::figure count_charge [lindex $counts 0]
+    measure::figure count_zero [lindex $counts 1]
+    measure::figure injections_charge [lindex $injections 0]
+    measure::figure injections_zero [lindex $injections 1]
+    measure::figure hit_edges_charge [lindex $hits 0]
+    measure::figure hit_edges_zero [lindex $hits 1]
+    foreach burst {charge zero} shift $shifts {
+        measure::figure rest_shift_${burst}_mv [expr {$shift * 1000.0}]
+        measure::figure rest_shift_${burst}_e [expr {$shift / $gain}]
+    }
+    if {[llength $widths]} {
+        measure::figure hit_width_min_ns [expr {[tcl::mathfunc::min {*}$widths] * 1e9}]
+    }
+    measure::figure cinj_ff [injected_ff [dict get $charge charge_per_volt]]
+    measure::figure inj_step_mv $step
+    measure::figure inj_lo_v $inj_lo
+    measure::figure inj_hi_v $inj_hi
+    measure::figure threshold_v [dict get $rest threshold]
+    measure::figure baseline_v $base
+    measure::figure reset_drop_mv $drop
+    measure::figure gain_mv_per_ke [expr {$gain * 1e6}]
+    measure::figure half_period_cycles $half_period
 }
 
 # run as a script, not when a test sources the procedures

@@ -830,3 +830,116 @@ pulse at 4 us, while HIT is still high for 6 us after power-up. Power-up edges
 are now counted apart as ``startup_ramp_edges``, with the time of the last
 fall as ``startup_settle_us``, because the tester counts only after it starts
 a burst.
+
+Test sequencer
+--------------
+
+The first sequencer cleared its one-hit flag and opened its count at the
+inj_en edge itself. Because HIT and start pass synchronisers of the same
+length, a hit that rose in the two or three clocks between the start and the
+first injection was counted (logic bench case hits_before_injection, count 1
+against 0). Each period's count now opens two clocks after its inj_en edge,
+the latency of the hit synchroniser, so every hit falls in the period in which
+it rose. The same reading found that rst_n was released straight into the
+flip-flops, which meets recovery and removal only if the tester releases it
+clear of a clock edge. rst_n now asserts at once and is released through two
+flip-flops. After both changes the stock flow gave 17.1 ns of setup slack,
+0.13 ns of hold slack and no routing violation.
+
+The logic bench first ran the model at its 0.1 ns step, which took three
+minutes. The bench runs it at 1 ns, which still resolves the rise poles and
+the threshold crossing well inside a 25 ns clock, in 11 s. On a 50 um die the
+stock flow stopped in placement at 163% utilisation, so the die is 80 um.
+
+Channel model
+-------------
+
+The first model compared OUT with VTH with no hysteresis, and with its noise
+on HIT gave 418 edges for 64 injections in the logic bench, since every noise
+draw near the threshold made an edge. The model now has the discriminator's
+hysteresis (3.4 mV at tt, from the trip bench), which gave 104 edges for 64,
+and the sequencer's one-hit rule still takes one from each period.
+
+Its noise was first scaled to ENC times q over Cf_eff, while the ENC of the
+fit is the integrated .noise output over the model's own gain, which is about
+10% under q over Cf_eff because the reset acts during the rise. The model's
+output noise then came out 12% above the transistors' .noise output at tt. The
+noise is now referred to the model's small-signal peak gain, computed from its
+own recurrences at the start of a run.
+
+The model bench's block runs showed two effects that the model leaves out,
+with every corner still within 10% of the transistors (2.2% at tt, 6.1% at
+ss_cold). The extracted core has 7.2 fF from FB onto the leakage loop's VL
+and VPRE, so 1.63 ke- lifts VL by 7.2 mV within 40 ns at ss_hot. That cuts
+the source current into IN by about 0.25 nA during the pulse, which cancels
+part of the reset current, so the transistor gain at the hot corners is up to
+5% above the model's, and the tail undershoots by 1.8%. At ss_cold the
+amplifier's gain at the 1.63 ke- peak falls from 302 to 178 with 108 mV of
+load headroom, which takes about 5% off the transistor gain, and the model,
+fitted at small signal, reads 6% high.
+
+Datasheet benches
+-----------------
+
+The dead-time bench first gave ngspice a stop time written as a brace
+expression, which ``tran`` does not evaluate, so every bisection run was
+aborted. The stop time is now computed into a variable. The rate bench first
+swept down to 10 kHz, where its 180 us train holds one pulse and the level was
+read ahead of that pulse, so it printed a shift of zero. The rate sweep now
+starts at 100 kHz. The count over the leakage range first ran at 0.01 nA,
+where the diode model carries 0.0107 nA and the count bench's check of the
+leakage to 1% stops it, so the range starts at 0.1 nA.
+
+Baseline shift at high rate
+---------------------------
+
+The leakage loop holds the mean of OUT on the reference, so a pulse train
+lowers the baseline by about the rate times the area of one pulse. 8 ke- at
+100 kHz lowers it by 635 e- at tt, more than the 400 e- threshold, so 800 e-
+is then missed. No row of the specification bounds the rate, and nothing in
+the circuit was changed. A loop that senses only the baseline (for example
+with its transconductor gated off while HIT is high) would remove most of the
+shift, and is not built. The shift is tabulated in the datasheet.
+
+Start-up against leakage
+------------------------
+
+The preset brings the leakage source up near 1.45 nA, so at other leakage the
+loop must slew before the channel counts. At 3 nA the start-up bench counts
+10, 3, 7 and 16 of 16 at tt, ss_cold, ss_hot and ff_hot, with counting from
+25 us, 42.5 us, 32.5 us and 10 us after the ramp. At 0.01 nA ff_hot misses
+the first pulse only. The specification's leakage is 1 nA, where every corner
+counts 16 from 10 us, so nothing was changed, and the datasheet asks the
+tester to wait 50 us after power-up.
+
+Test-mode bench
+---------------
+
+The first test-mode deck measured the threshold with ``reset`` between
+transients, which a d_cosim instance does not survive ("This VVP simulation
+has already run and can not be reused"). The bench is now a command that runs
+three decks: the threshold, the injected charge per volt on a copy of the core
+with its input held, and the two bursts. With an XSPICE device present ngspice
+lowers trtol to 1, so the burst deck sets ``xtrtol=7``, the default of every
+other bench. Times formatted to six digits collapsed the second start pulse's
+0.5 ns edge into a step, and are now written to nine.
+
+The inject bench and the first test-mode deck used 28.25 mV between INJ_HI and
+INJ_LO at every corner, which is 1630 e- only on the MIM capacitor's typical
+9.245 fF. The extracted core adds 0.60 fF of wiring from the bottom plate to
+IN, and the capacitor corners move the whole by about 20%, so the step
+injected about 1730 e- at tt, 2080 e- at ss and 1430 e- at ff_hot. Both
+benches now take the step from the corner's charge per volt, measured on the
+held copy from a 30 mV step less an equal-levels step.
+
+At 40 MHz with a half period of 40 cycles the burst deck took about 20 minutes
+a corner, because every clock edge is a breakpoint (about 1060 timepoints a
+microsecond against 144 without a clock). It also showed that the charge
+burst lowers the baseline through the leakage loop by 134 to 160 e-, since the
+positive pulse has far more area at OUT than the quickly discharged negative
+one, and that the zero-charge burst began 118 to 140 e- low, so its screen
+stood near 540 e- rather than 400 e-. The bench now runs the sequencer at
+20 MHz with a half period of 12 cycles (0.6 us, still more than the return
+time), and the tester waits 200 us between the bursts with the clock stopped.
+The zero-charge burst then starts within 8 e- (tt) and 10 e- (ss_cold) of the
+settled baseline, and a corner takes about 12 minutes.

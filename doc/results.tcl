@@ -117,7 +117,7 @@ proc table {header lines} {
     }
     set rule [join [lmap width $widths {string repeat = $width}] " "]
     set text "$rule\n"
-    append text [join [lmap cell $header width $widths {format %-*s $width $cell}] " "] \n $rule \n
+    append text [string trimright [join [lmap cell $header width $widths {format %-*s $width $cell}] " "]] \n $rule \n
     foreach line $lines {
         append text [string trimright [join [lmap cell $line width $widths {format %-*s $width $cell}] " "]] \n
     }
@@ -167,5 +167,29 @@ foreach {figure parameter} {
     lappend lines $line
 }
 puts "Model parameters, fitted by the model bench from block runs of the extracted core:"
+puts ""
+puts [table [list Parameter {*}$corners] $lines]
+
+set lines {}
+foreach {figure parameter scale} {
+    count_charge {Count of 64 x 1.63 ke-} 1
+    count_zero {Count of 64 x zero charge} 1
+    cinj_ff {Injected charge per volt, as a capacitance (fF)} 1
+    cinj_ff {Injected charge per volt (e-/V)} 6241.509
+    inj_step_mv {INJ_HI - INJ_LO for 1.63 ke- (mV)} 1
+    threshold_v {VTH (V)} 1
+    baseline_v {Baseline of OUT (V)} 1
+    hit_width_min_ns {Shortest HIT in the charge burst (ns)} 1
+    rest_shift_charge_e {Largest baseline shift in the charge burst (e-)} 1
+    rest_shift_zero_e {Largest baseline shift in the zero-charge burst (e-)} 1
+} {
+    set line [list $parameter]
+    foreach corner $corners {
+        set figures [printed $run testmode $corner]
+        lappend line [expr {[dict exists $figures $figure] ? [format %.5g [expr {[dict get $figures $figure] * $scale}]] : "not run"}]
+    }
+    lappend lines $line
+}
+puts "Test mode, from the test-mode bench with the extracted core and the sequencer RTL in d_cosim:"
 puts ""
 puts [table [list Parameter {*}$corners] $lines]

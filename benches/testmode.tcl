@@ -1,0 +1,325 @@
+# Test mode of the channel, with the sequencer under d_cosim.
+# usage: tclsh benches/testmode.tcl, run by signoff from the project root
+
+# An ngspice reset cannot restart a d_cosim instance, so the threshold and
+# the charge per volt are measured in decks of their own before the bursts.
+
+package require Tcl 8.6
+source [file join [file dirname [info script]] figures.tcl]
+
+# burst and tester schedule, in seconds
+# The test clock runs at 20 MHz, which keeps the shortest HIT at 1.63 ke-
+# (240 ns) over four clock cycles. Between the bursts the tester waits
+# 200 us with the clock stopped, because the charge burst lowers the
+# baseline through the leakage loop by about 150 e- and the zero-charge
+# screen must start from the settled baseline.
+set pulses 64
+set half_period 12
+set clock_period 50e-9
+set reset_release 200e-9
+set start_charge 2e-6
+set start_width 200e-9
+set burst [expr {$pulses * 2 * $half_period * $clock_period}]
+set level_change [expr {$start_charge + $burst + 2e-6}]
+set level_ramp 5e-6
+set start_zero [expr {$level_change + 200e-6}]
+set clock_restart [expr {$start_zero - 2e-6}]
+set stop [expr {$start_zero + $burst + 2e-6}]
+set stretch 4.5e-6
+
+proc setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+proc readable {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    return [file normalize $path]
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc seconds {value} {
+    return [format %.9g $value]
+}
+
+# ngspice's exit status misses most failures of a batch run, so its log is
+# searched as well. Every message of the decks' own checks holds "error".
+proc simulate {directory name} {
+    set log [file join $directory $name.log]
+    if {[catch {exec ngspice -b [file join $directory $name.spice] >& $log} message]} {
+        error "ngspice failed on $name.spice ($message), see $log"
+    }
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|abort|too small|singular} $line]} {
+            error "$name.spice: [string trim $line], see $log"
+        }
+    }
+}
+
+proc bit_names {prefix} {
+    set names {}
+    for {set bit 7} {$bit >= 0} {incr bit -1} {
+        lappend names $prefix$bit
+    }
+    return $names
+}
+
+# tester pin held at a logic level, through its source impedance
+proc static_pin {node level} {
+    set value [expr {$level ? "{vdd}" : 0}]
+    return "v$node ${node}_drive 0 $value\nr$node ${node}_drive $node 1k\n"
+}
+
+# A failed measure keeps its old value, so each one starts from a sentinel.
+proc measured {name how} {
+    return "let $name = 1e30\nmeas tran $name $how\nif $name > 1e29\n  echo \"error: $name not measured\"\nend\n"
+}
+
+proc threshold_deck {root header netlist} {
+    set rest [measured rest_out "avg v(xdut.out) from=100n to=290n"]
+    append rest [measured rest_in "avg v(in) from=100n to=290n"]
+    return [subst -nocommands {sweptcharge test mode, threshold 400 e- above the baseline
+.include $header
+.include $netlist
+.include $root/circuits/sweptcharge.spice
+.include $root/benches/fixture.spice
+xdut in hit vth inj_en inj_hi inj_lo ibias vdd 0 sweptcharge
+.option method=gear reltol=1e-5
+
+.control
+save v(xdut.out) v(in) v(hit)
+source $root/benches/threshold.ngs
+let gain = (top - \$baseline)/1630
+${rest}let supply = v(vdd)[0]
+echo "vdd \$&supply" > testmode_threshold.txt
+echo "threshold \$threshold" >> testmode_threshold.txt
+echo "gain \$&gain" >> testmode_threshold.txt
+echo "baseline \$&rest_out" >> testmode_threshold.txt
+echo "input \$&rest_in" >> testmode_threshold.txt
+.endc
+.end
+}]
+}
+
+proc charge_deck {root header netlist} {
+    return [subst -nocommands {sweptcharge test mode, injected charge per volt into a held input
+.include $header
+.include $netlist
+.include $root/benches/detector.spice
+.include $root/benches/testmode_held.spice
+vdd vdd 0 {vdd}
+.option method=gear reltol=1e-5
+
+.control
+save v(held_count)
+source $root/benches/testmode_charge.ngs
+if \$charge_failed = 0
+  echo "charge_per_volt \$charge_per_volt" > testmode_charge.txt
+end
+.endc
+.end
+}]
+}
+
+# The record is resampled every 5 ns (the step of the tran line) for the
+# figures. Two short stretches keep their full resolution for plots.
+proc burst_control {half} {
+    global start_charge start_zero stretch
+    set scalars testmode_burst.txt
+    set text [measured done_charge "when v(done)=$half rise=1"]
+    append text [measured done_zero "when v(done)=$half rise=2"]
+    append text "echo \"done_charge \$&done_charge\" > $scalars\n"
+    append text "echo \"done_zero \$&done_zero\" >> $scalars\n"
+
+    # count 100 ns after each done, bit by bit
+    foreach burst {charge zero} {
+        append text "let read_$burst = done_$burst + 100n\n"
+        foreach name [bit_names count] {
+            append text [measured ${burst}_$name "find v($name) at=read_$burst"]
+            append text "echo \"${burst}_$name \$&${burst}_$name\" >> $scalars\n"
+        }
+    }
+
+    append text "\nset wr_singlescale\nset wr_vecnames\nset record = \$curplot\n"
+    foreach burst {charge zero} from [list $start_charge $start_zero] {
+        set to [seconds [expr {$from + $stretch}]]
+        set from [seconds $from]
+        append text [subst -nocommands {
+* plot stretch of the $burst burst
+setplot \$record
+let before = time lt $from
+let first = floor(mean(before)*length(before) + 0.5)
+let within = time le $to
+let last = floor(mean(within)*length(within) + 0.5) - 1
+setplot new
+let time = {\$record}.time[{\$record}.first,{\$record}.last]
+let out = {\$record}.v(xdut.out)[{\$record}.first,{\$record}.last]
+let hit = {\$record}.v(hit)[{\$record}.first,{\$record}.last]
+let inj_en = {\$record}.v(inj_en_seq)[{\$record}.first,{\$record}.last]
+setscale time
+wrdata testmode_wave_$burst.dat out hit inj_en
+}]
+    }
+    append text "\nsetplot \$record\nlinearize v(inj_en_seq) v(hit) v(xdut.out)\n"
+    append text "wrdata testmode_record.dat v(inj_en_seq) v(hit) v(xdut.out)\n"
+    return $text
+}
+
+proc burst_deck {root header netlist vvp vdd threshold levels} {
+    global pulses half_period clock_period reset_release start_charge start_width
+    global level_change level_ramp start_zero clock_restart stop
+    lassign $levels low high
+    set low [format %.6f $low]
+    set high [format %.6f $high]
+
+    set pins ""
+    foreach name [bit_names pulses] bit [split [format %08b $pulses] ""] {
+        append pins [static_pin $name $bit]
+    }
+    foreach name [bit_names half_period] bit [split [format %08b $half_period] ""] {
+        append pins [static_pin $name $bit]
+    }
+
+    set start_wave "0 0"
+    foreach start [list $start_charge $start_zero] {
+        set end [expr {$start + $start_width}]
+        append start_wave " [seconds $start] 0 [seconds [expr {$start + 0.5e-9}]] {vdd}"
+        append start_wave " [seconds $end] {vdd} [seconds [expr {$end + 0.5e-9}]] 0"
+    }
+    set release_end [seconds [expr {$reset_release + 0.5e-9}]]
+    set ramp_end [seconds [expr {$level_change + $level_ramp}]]
+    set high_clock [seconds [expr {$clock_period / 2 - 0.5e-9}]]
+    set first_clock [seconds [expr {$clock_period / 2}]]
+    set first_cycles [expr {int(ceil(($level_change - $clock_period / 2) / $clock_period))}]
+    set second_cycles [expr {int(ceil(($stop - $clock_restart) / $clock_period))}]
+    set restart_time [seconds $clock_restart]
+    foreach name {clock_period reset_release level_change stop} {
+        set $name [seconds [set $name]]
+    }
+
+    # d_cosim takes the module's inputs in declaration order, then its outputs
+    set inputs [concat clk rst_n start [bit_names pulses] [bit_names half_period] hit]
+    set outputs [concat inj_en busy done [bit_names count]]
+    set digital_inputs {}
+    foreach name $inputs {
+        lappend digital_inputs d_$name
+    }
+    set digital_outputs {}
+    foreach name $outputs {
+        lappend digital_outputs d_$name
+    }
+    set readback [lrange $outputs 1 end]
+    set digital_readback [lrange $digital_outputs 1 end]
+    set save [list v(xdut.out) v(hit) v(inj_en_seq)]
+    foreach name $readback {
+        lappend save v($name)
+    }
+    set control [burst_control [expr {$vdd / 2.0}]]
+
+    return [subst -nocommands {sweptcharge test mode, a burst of $pulses at 1.63 ke- and one at zero charge
+.include $header
+.include $netlist
+.include $root/circuits/sweptcharge.spice
+.include $root/benches/fixture.spice
+
+* The later .param replaces the fixture's flat threshold.
+.param vth_set=$threshold vth_end=$threshold
+.param inj_lo=$low
+
+* The sequencer drives INJ_EN and a source of its own drives INJ_HI, so the
+* fixture's INJ_EN and INJ_HI sources are left unconnected.
+xdut in hit vth inj_en_seq inj_hi_seq inj_lo ibias vdd 0 sweptcharge
+.option method=gear reltol=1e-5
+
+* tester pins of the sequencer
+* two clock bursts in series, stopped while the sequencer waits between bursts
+vclk clk_drive clk_gap pulse(0 {vdd} $first_clock 0.5n 0.5n $high_clock $clock_period $first_cycles)
+vclkrestart clk_gap 0 pulse(0 {vdd} $restart_time 0.5n 0.5n $high_clock $clock_period $second_cycles)
+rclk clk_drive clk 1k
+vrst_n rst_n_drive 0 pwl(0 0 $reset_release 0 $release_end {vdd})
+rrst_n rst_n_drive rst_n 1k
+vstart start_drive 0 pwl($start_wave)
+rstart start_drive start 1k
+$pins
+* INJ_HI falls to INJ_LO between the bursts, slowly and while the sequencer is idle
+vinjhiseq inj_hi_seq_drive 0 pwl(0 $high $level_change $high $ramp_end $low)
+rinjhiseq inj_hi_seq_drive inj_hi_seq 1k
+
+* sequencer and its bridges
+atester [$inputs] [$digital_inputs] tester_input
+.model tester_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
+asequencer [$digital_inputs] [$digital_outputs] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$vvp"]
+
+* INJ_EN is held low until the first clock edge resets the sequencer, so
+* that the operating point sees a quiet injection path.
+ainj_en [d_inj_en] [inj_en_level] pin_driver
+.model pin_driver dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=0.5n t_fall=0.5n
+rinj_en inj_en_level inj_en_seq 1k
+
+* readback, where an unknown bit lands at mid-supply
+areadback [$digital_readback] [$readback] readback
+.model readback dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.5n t_fall=0.5n
+
+.control
+* XSPICE devices lower trtol to 1 unless xtrtol is set. Every other bench
+* of the channel runs at the default of 7.
+set xtrtol=7
+save $save
+tran 5n $stop 0 10n
+$control
+.endc
+.end
+}]
+}
+
+proc main {} {
+    global pulses half_period start_charge start_zero level_change
+    set directory [file normalize [setting SIGNOFF_DIR]]
+    set header [readable [setting SIGNOFF_HEADER]]
+    set netlist [readable [setting SIGNOFF_NETLIST]]
+    set root [pwd]
+    set vvp [readable [file join $root build rtl test_sequencer.vvp]]
+    cd $directory
+
+    write_text testmode_threshold.spice [threshold_deck $root $header $netlist]
+    simulate $directory testmode_threshold
+    set threshold [scalars testmode_threshold.txt]
+    require $threshold {vdd threshold gain baseline input} testmode_threshold.txt
+
+    write_text testmode_charge.spice [charge_deck $root $header $netlist]
+    simulate $directory testmode_charge
+    set charge [scalars testmode_charge.txt]
+    require $charge {charge_per_volt} testmode_charge.txt
+    set levels [injection_levels [dict get $charge charge_per_volt]]
+
+    set handle [open testmode_schedule.txt w]
+    foreach name {pulses half_period start_charge start_zero level_change} {
+        puts $handle "$name [seconds [set $name]]"
+    }
+    puts $handle [format "inj_lo %.6f\ninj_hi %.6f" {*}$levels]
+    close $handle
+
+    write_text testmode_burst.spice [burst_deck $root $header $netlist $vvp \
+        [dict get $threshold vdd] [dict get $threshold threshold] $levels]
+    simulate $directory testmode_burst
+    bench_testmode $directory
+}
+
+if {[catch main message]} {
+    puts stderr "testmode: $message"
+    exit 1
+}

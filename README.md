@@ -5,8 +5,9 @@ sensor chip. Charge from the detector electrode is integrated on about 2 fF of
 device capacitance by a cascoded NMOS amplifier with a source follower inside
 its loop and a weak-inversion NMOS reset, and a continuous-time discriminator
 turns every pulse above threshold into a hit. A production test mode steps a
-known charge into the input through a MIM capacitor, so that gain and
-threshold can be screened on every die.
+known charge into the input through a MIM capacitor, and a test sequencer
+counts the hits of a burst, so that gain and threshold can be screened on
+every die. The reference manual is the datasheet, doc/datasheet.rst.
 
 The amplifier follows the small-feedback, continuous-reset front-end of
 Kremastiotis et al., "Design and standalone characterisation of a capacitively
@@ -55,9 +56,11 @@ its working current.
 | VBD | csa_core | out | discriminator bias from the mirror |
 | VDD, VSS | every cell | supply | 1.62 to 1.98 V |
 
-The injection capacitor is 9.245 fF at the typical corner (7.5 fF and 11.2 fF
-at the low and high capacitor corners), so 28.25 mV between INJ_HI and INJ_LO
-injects 1630 e-.
+The injected charge per volt of the extracted core is 61,200 e-/V at tt
+(9.81 fF, the 9.245 fF MIM capacitor with 0.6 fF of wiring from its bottom
+plate to IN), 73,700 e-/V at the high and 50,400 e-/V at the low capacitor
+corner, so 26.6 mV between INJ_HI and INJ_LO injects 1630 e- at tt. The
+datasheet lists every corner.
 
 ## Results
 
@@ -86,15 +89,22 @@ specification's.
 | Leakage loop settling to 10% after that step | 119 us | 150 (ss_hot) | at most 300 us | leak_step | extracted core |
 | Return of every mismatch sample, 30 samples | 685 ns | 792 (ss_cold) | at most 1000 ns | mismatch | extracted core |
 | Hits from a zero-charge injection, every mismatch sample | 0 | 0 | 0 | mismatch | extracted core, schematic discriminator |
-| Hits from the rising and falling INJ_EN edges | 1, 0 | tt only | 1 and 0 | inject | extracted core, schematic discriminator |
+| Hits from the rising and falling INJ_EN edges | 1, 0 | 1, 0 | 1 and 0 | inject | extracted core, schematic discriminator |
+| Test mode, count of 64 x 1.63 ke- and of 64 x zero charge | 64, 0 | 64, 0 | 64 and 0 | testmode | extracted core, schematic discriminator, sequencer RTL in d_cosim |
+| Model gain error against the transistors at 1.63 ke- | 2.19% | 6.07% (ss_cold) | at most 10% | model | model against extracted core |
+| Model charge gain at 1.63 ke- | 51.7 mV/ke- | 45.8 (ss_cold) | at least 40 mV/ke- | model | model |
+| Logic bench failures, unknown outputs after reset | 0, 0 | no corners | 0 and 0 | logic | sequencer RTL with the model, Icarus |
+| Setup and hold slack, slow and fast, 5% derate | 17.09 ns, 0.133 ns | no corners | at least 0 ns | flow | stock flow, sky130hd |
+| Routing violations | 0 | no corners | 0 | flow | stock flow, sky130hd |
 | Untrimmed threshold dispersion (stretch) | 136 e- | 159 (ss_cold) | at most 100 e- | mismatch | extracted core, schematic discriminator |
 | Noise (stretch) | 70.9 e- | 77.0 (ss_hot) | at most 60 e- | noise | extracted core |
 
-The test mode, the sequencer, the model and the datasheet are not built yet
-and stand in `signoff/pending`. The two stretch rows are unmet and gate
-nothing. Mismatch runs at tt, ss_cold and ss_hot. The crossing corners of the
-specification's ranges are run by `make crossings` outside CI, and their table
-is in the design notes.
+The two stretch rows are unmet and gate nothing. Mismatch runs at tt,
+ss_cold and ss_hot. The crossing corners of the specification's ranges are
+run by `make crossings` outside CI, and their table is in the design notes.
+Every row, corner by corner, is in the datasheet's results table, and the
+datasheet's longer records (settling after power-up, dead time, leakage range,
+rate) come from `make datasheet`.
 
 The drawn core is 124.3 um x 116.0 um (14,425 um2) with 1046 fF of extracted
 wiring capacitance in all. IN carries 9.2 fF of it, 0.35 fF of which to FB,
@@ -109,11 +119,15 @@ make layout     # draws the core into build/gds/csa_core.gds
 make channel    # the count bench at tt: 16 x 800 e- and 16 x 1.63 ke-
 make check      # draws, validates, runs the project's tests, signs off, prints the open items
 make crossings  # each block's shortest bench at the crossing corners, outside CI
+make datasheet  # the datasheet's longer records into build/datasheet, outside CI
+make plots      # the datasheet's plots from those records, with gnuplot
 ```
 
 The project needs `signoff`, the sign-off tool installed on the design
-machines, together with ngspice 45, Magic, tclsh 8.6 and the SKY130 PDK under
-`PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
+machines, together with ngspice 45 (with d_cosim), Magic, Icarus Verilog 13,
+OpenROAD with its flow scripts under `FLOW_HOME`, tclsh 8.6 with tcllib, and
+the SKY130 PDK under `PDK_ROOT`. `make plots` installs Debian's gnuplot-nox
+where gnuplot is missing. Only a last line of `SIGNOFF PASS` from `signoff run` is signed
 off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 ## Layout of the project
@@ -121,8 +135,12 @@ off. `SIGNOFF OPEN` means that every failure is on the pending list.
 | Path | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit for each block, and csa_core and sweptcharge above them |
+| rtl/ | the test sequencer in SystemVerilog |
+| model/ | the channel's real-number model and the model bench that fits it at each corner |
+| tb/ | the logic bench and reset test of the sequencer, the model's step testbench and the logic bench's runner |
+| flow/ | the stock OpenROAD flow's configuration and constraints for the sequencer, and the script that runs it |
 | benches/ | ngspice testbenches, the detector model, the tester fixture and the Tcl figure scripts |
 | layout/ | the Magic script that draws csa_core from the kit's device generators, and the plot script |
-| signoff/ | the sign-off configurations of the channel and of the drawn core, the locked limits, the pending list, and the crossing corners that CI does not run |
+| signoff/ | the sign-off configurations of the channel and of the drawn core, the locked limits, the pending list, and the crossing corners and datasheet records that CI does not run |
 | tests/ | tests of the figure scripts, their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | design notes, the design review and the layout plot |
+| doc/ | the datasheet with its plots, plot script and results-table generator, the design notes and the design review |
