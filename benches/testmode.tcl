@@ -1,4 +1,3 @@
-# Test mode of the channel, with the sequencer under d_cosim.
 # usage: tclsh benches/testmode.tcl, run by signoff from the project root
 
 # An ngspice reset cannot restart a d_cosim instance, so the threshold and

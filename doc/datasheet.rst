@@ -310,7 +310,8 @@ its preset current and the loop slews slowly.
 Counting after power-up depends on the leakage, because the preset brings the
 leakage source up near 1 nA and the loop must then slew to the actual
 leakage. With 16 pulses of 1.63 ke- from 10 us, 2.5 us apart (``make
-datasheet``, bench startup at 0.01 nA and 3 nA):
+datasheet``, bench startup at 0.01 nA and 3 nA, figures startup_hits and
+startup_ready_us):
 
 .. list-table::
    :header-rows: 1

@@ -943,3 +943,62 @@ stood near 540 e- rather than 400 e-. The bench now runs the sequencer at
 time), and the tester waits 200 us between the bursts with the clock stopped.
 The zero-charge burst then starts within 8 e- (tt) and 10 e- (ss_cold) of the
 settled baseline, and a corner takes about 12 minutes.
+
+Crossings of the model and the injection
+----------------------------------------
+
+The model bench and the inject bench were run once at the ten crossing
+corners (``make crossings``, extracted core). The inject bench gives one hit
+on the rising edge, none on the falling edge and none elsewhere at every
+crossing. The model agrees with the transistors within 10% at every crossing,
+with the least margin at the hot corners with a high supply, where the
+transistor gain is raised by the output's coupling onto the leakage loop
+(Channel model above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Model error
+     - Model gain
+     - Transistor gain
+   * - ss, 1.98 V, 0 C
+     - 2.7%
+     - 54.1 mV/ke-
+     - 55.6 mV/ke-
+   * - ss, 1.98 V, 70 C
+     - 8.1%
+     - 50.6
+     - 55.0
+   * - ss, 1.62 V, 0 C, low passives
+     - 6.0%
+     - 46.0
+     - 43.4
+   * - ff, 1.62 V, 70 C
+     - 2.9%
+     - 48.4
+     - 49.8
+   * - ff, 1.62 V, 0 C
+     - 3.1%
+     - 50.9
+     - 49.4
+   * - ff, 1.98 V, 70 C, high passives
+     - 3.8%
+     - 50.1
+     - 52.1
+   * - fs, 1.62 V, 0 C
+     - 7.1%
+     - 43.5
+     - 40.6
+   * - fs, 1.98 V, 70 C
+     - 8.0%
+     - 49.3
+     - 53.7
+   * - sf, 1.62 V, 0 C
+     - 3.5%
+     - 52.5
+     - 50.7
+   * - sf, 1.98 V, 70 C
+     - 3.8%
+     - 51.6
+     - 53.7
