@@ -76,10 +76,10 @@ The test sequencer is clocked by the tester.
      - reset, asserted low at once and released on the second clock edge after it rises
    * - start
      - in
-     - a rising edge starts a burst when the sequencer is idle; it passes a two-flop synchroniser, and a start while busy is ignored
+     - a rising edge starts a burst when the sequencer is idle; it passes a two-flop synchroniser, must have been seen low first (a start held high through a reset starts nothing), and a start while busy is ignored
    * - pulses[7:0]
      - in
-     - injections in a burst, 1 to 255; 0 gives done at once with a count of 0
+     - injections in a burst, 1 to 255; 0 gives the same handshake with no injection and a count of 0
    * - half_period[7:0]
      - in
      - clock cycles that INJ_EN stays high and then low in each injection period; 0 runs as 1
@@ -91,10 +91,10 @@ The test sequencer is clocked by the tester.
      - drives INJ_EN
    * - busy
      - out
-     - high from the first injection to the end of the last period
+     - high from the first injection until two clocks after the last period, 2 x pulses x half_period + 2 cycles
    * - done
      - out
-     - high from the end of a burst until the next start
+     - high from the fall of busy until the next burst begins
    * - count[7:0]
      - out
      - hits counted in the burst, at most one in each injection period, held with done
@@ -246,8 +246,11 @@ raises INJ_EN for half_period cycles and lowers it for half_period cycles,
 pulses times, and counts at most one hit in each period, so a HIT that
 chatters on its trailing edge counts once. The count of each period opens two
 clocks after its INJ_EN edge, which is the latency of the hit synchroniser,
-so a hit from before the first injection is never counted. done rises with
-the final count at the end of the last period and holds until the next start.
+so a hit from before the first injection is never counted, and the count of
+the last period stays open for two clocks after it. done then rises with the
+final count as busy falls, and holds until the next burst begins. busy rises
+and done falls on the clock that raises the first INJ_EN, two to three clocks
+after start rises, so a tester must see busy high before it waits for done.
 The tester then sets INJ_HI equal to INJ_LO, waits 200 us, and starts the
 zero-charge burst. A good die reads 64 and 0.
 
@@ -261,6 +264,22 @@ The shortest HIT at 1.63 ke- is about 215 ns, so the sequencer can run at its
 results). The test-mode bench runs it at 20 MHz with half_period = 12, which
 halves the bench's run time, and the logic bench runs it at 40 MHz around the
 model.
+
+What the screen guarantees is limited. A die reads 64 at 1.63 ke- as long as
+its pulse clears the threshold, that is, as long as its gain is above about
+28% of the gain with which VTH was set (400 e- against 1416 e- after the
+burst's baseline shift). A die with half the gain, which misses 800 e-, still
+reads 64. Where detection of 800 e- must be screened, a burst at 800 e- (the
+levels scaled by 800/1630) should be added, and reads 64 only for a gain
+above about 58% of nominal. The zero-charge burst depends on INJ_HI and INJ_LO
+being equal: at the high capacitor corner 1 mV between them is 74 e- on every
+edge, on top of a glitch of up to 125 e- on IN (inject_charge bench), so the
+two levels should come from one tester source or agree within 0.5 mV. With
+the channel's noise of 70 to 77 e- rms (.noise estimate), the margin of
+275 e- from that glitch to the threshold is about 3.6 sigma, so a few percent
+of good dies can be expected to count one of the 128 zero-charge edges on
+silicon. The transistor benches are noiseless in transient and do not show
+this.
 
 The counts, levels and thresholds of the test mode at each corner are the
 third table of the results above. The charge burst lowers the baseline by up

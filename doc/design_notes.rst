@@ -926,7 +926,7 @@ other bench. Times formatted to six digits collapsed the second start pulse's
 
 The inject bench and the first test-mode deck used 28.25 mV between INJ_HI and
 INJ_LO at every corner, which is 1630 e- only on the MIM capacitor's typical
-9.245 fF. The extracted core adds 0.60 fF of wiring from the bottom plate to
+9.245 fF. The extracted core adds 0.56 fF of wiring from the bottom plate to
 IN, and the capacitor corners move the whole by about 20%, so the step
 injected about 1730 e- at tt, 2080 e- at ss and 1430 e- at ff_hot. Both
 benches now take the step from the corner's charge per volt, measured on the
@@ -1002,3 +1002,14 @@ transistor gain is raised by the output's coupling onto the leakage loop
      - 3.8%
      - 51.6
      - 53.7
+
+The review of the test mode (design review, T1 to T9) found three faults in
+the sequencer. With a half period of one cycle the count of the last period
+opened as the burst ended, so pulses = 1 read 0. The count now stays open for
+two clocks after the last period, in a state of its own, and busy covers
+them. A burst of zero pulses gave done at once with no handshake, so a tester
+waiting for busy could hang; it now raises busy for those two clocks as well.
+A start left high through a reset was taken as a new edge after the release;
+its synchroniser now resets high. The logic bench gained the cases
+short_half_period and start_through_reset, each of which fails on the
+sequencer before the change.

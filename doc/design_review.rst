@@ -348,3 +348,101 @@ mirror units), worked by hand, and simulated nothing.
      - The datasheet's rate table (bench rate at tt and ss_cold): 8 ke- at
        100 kHz lowers the baseline by 635 e- at tt, so 800 e- is missed
        there.
+
+Review of the test mode
+-----------------------
+
+The test mode as built (the sequencer's count window, the procedure with a
+wait between the bursts, the bench at 20 MHz and the levels from the measured
+charge per volt) was reviewed by hand by one reviewer who had no part in it,
+from the specification and a description of the change. Nine findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With a half period of 0 or 1, the count of the last period opened two
+       clocks after its INJ_EN edge, just as the burst ended, so pulses = 1
+       read 0 with a hit in every period. In general the last window was two
+       clocks shorter than the others.
+     - Wrong count at small half periods.
+     - The count stays open for two clocks after the last period (state
+       DRAIN). busy lasts 2 x pulses x half_period + 2 cycles.
+     - Logic bench case short_half_period (pulses 1 at half periods 0, 1 and
+       2, and 255 at 3), and the busy and phase checks of every burst.
+   * - T2
+     - A die with half the gain misses 800 e- but still reads 64 at 1.63 ke-.
+       The screen passes any die whose gain is above about 28% of the gain
+       with which VTH was set.
+     - Weak screen on real dies. The specification's screen is the two
+       bursts.
+     - None in the design. The datasheet states what the screen guarantees
+       and how an 800 e- burst would tighten it.
+     - Datasheet, Test mode. No bench runs an 800 e- burst.
+   * - T3
+     - After a start, done and the old count stay up for two to three clocks
+       until the start has passed its synchroniser. A zero-pulse burst
+       changed the count with no edge on done or busy.
+     - A tester that polls done at once reads the old count, or hangs.
+     - A zero-pulse burst now raises busy for two cycles like any other. The
+       datasheet tells the tester to see busy high before waiting for done.
+     - Logic bench cases done_and_busy and count_held.
+   * - T4
+     - In the zero-charge burst a level difference puts charge on one edge of
+       every period: 3.7 mV at the high capacitor corner uses the whole
+       margin from the 125 e- glitch to the 400 e- threshold. With 90 e- of
+       noise the margin is about 3 sigma, so some good dies count an edge.
+     - False fails on real dies. The noiseless transient bench cannot show
+       it.
+     - None in the design. The datasheet asks for both levels from one
+       source or within 0.5 mV, and gives the noise margin as a .noise
+       estimate.
+     - Not run. A burst with the levels 0.5 mV apart is not in the bench.
+   * - T5
+     - A start left high through a reset read as a new edge after the
+       release and started a burst that nobody asked for.
+     - False fail after a tester reset.
+     - The start synchroniser and its edge flop reset high, so a start must
+       be seen low before it counts.
+     - Logic bench case start_through_reset.
+   * - T6
+     - The bench judged the count alone, so a HIT that the test clock misses
+       at one phase would not show.
+     - Blind spot of the bench.
+     - The HIT edges at the channel's pin are held to 64 and 0 as well.
+     - Project rows test_hit_edges_charge and test_hit_edges_zero at every
+       corner.
+   * - T7
+     - With one count a period and at most 255 periods, the saturating clamp
+       can never act.
+     - Minor.
+     - Kept, because the port is specified as saturating. It acts under the
+       burst-length fault, where 256 injections read 255.
+     - Logic bench case saturating_count, which checks that the count never
+       falls.
+   * - T8
+     - At about 12 minutes a corner the test-mode bench takes most of the
+       30-minute aim for CI.
+     - CI time.
+     - The corners run as parallel jobs in the sign-off.
+     - The CI run's time, recorded in the design notes.
+   * - T9
+     - 9.245 fF and 0.60 fF of wiring do not add up to the measured 9.81 fF.
+     - Documentation.
+     - The wiring is given as 0.56 fF, the difference of the two.
+     - README and design notes.
+
+Checked and found sound by the reviewer: HIT at the production setting lasts
+five to seven clocks inside a 1.2 us period, so it neither straddles a
+period nor escapes the synchroniser; chatter and the falling-edge rebound land
+in the same period as the main hit; a late return under mismatch only adds to
+a pulse that already clears the threshold; the 200 us wait brings the
+baseline within about 7 e- of its settled value; the levels agree with the
+charge per volt; and a start near a clock edge, a start while busy, hits
+before start and the reset release behave as specified.

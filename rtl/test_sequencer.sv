@@ -13,7 +13,7 @@ module test_sequencer (
     output logic [7:0] count
 );
 
-    typedef enum logic [1:0] {IDLE, HIGH, LOW} state_t;
+    typedef enum logic [1:0] {IDLE, HIGH, LOW, DRAIN} state_t;
 
     state_t     state;
     logic [1:0] reset_sync;
@@ -43,13 +43,15 @@ module test_sequencer (
     assign reset_n = reset_sync[1];
 
     // synchronisers and edge detectors
-    // start comes from the tester's own clock, so it is synchronised like hit
+    // start comes from the tester's own clock, so it is synchronised like hit.
+    // Its flops reset high, so a start left high through a reset is no edge,
+    // and a start is taken only once it has been seen low.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             hit_sync   <= 2'b00;
             hit_last   <= 1'b0;
-            start_sync <= 2'b00;
-            start_last <= 1'b0;
+            start_sync <= 2'b11;
+            start_last <= 1'b1;
         end else begin
             hit_sync   <= {hit_sync[0], hit};
             hit_last   <= hit_sync[1];
@@ -64,7 +66,8 @@ module test_sequencer (
 
     // hit window
     // A hit reaches hit_edge two clocks after it rises, so each period's
-    // count opens two clocks after its inj_en edge. A hit from before the
+    // count opens two clocks after its inj_en edge, and the last one stays
+    // open for two clocks after the burst (DRAIN). A hit from before the
     // first injection is then never counted, and each hit falls in the
     // period in which it rose.
     always_ff @(posedge clk or negedge reset_n) begin
@@ -110,17 +113,18 @@ module test_sequencer (
                 IDLE: begin
                     // a start while busy never reaches here, so it is ignored
                     if (start_edge) begin
-                        phase   <= 8'd1;
+                        phase <= 8'd1;
                         // a half period of zero cycles runs as one
-                        half    <= (half_period == 8'd0) ? 8'd1 : half_period;
+                        half  <= (half_period == 8'd0) ? 8'd1 : half_period;
+                        busy  <= 1'b1;
+                        done  <= 1'b0;
+                        // no injection for zero pulses, but the same handshake
                         if (pulses == 8'd0) begin
-                            done <= 1'b1;
+                            state <= DRAIN;
                         end else begin
                             remaining <= pulses;
                             state     <= HIGH;
                             inj_en    <= 1'b1;
-                            busy      <= 1'b1;
-                            done      <= 1'b0;
                         end
                     end
                 end
@@ -133,11 +137,9 @@ module test_sequencer (
                         state  <= LOW;
                         inj_en <= 1'b0;
                     end else begin
-                        phase   <= 8'd1;
+                        phase <= 8'd1;
                         if (remaining == 8'd1) begin
-                            state <= IDLE;
-                            busy  <= 1'b0;
-                            done  <= 1'b1;
+                            state <= DRAIN;
                         end else begin
                             remaining <= remaining - 8'd1;
                             state     <= HIGH;
@@ -146,10 +148,14 @@ module test_sequencer (
                     end
                 end
 
-                default: begin
-                    state  <= IDLE;
-                    inj_en <= 1'b0;
-                    busy   <= 1'b0;
+                DRAIN: begin
+                    if (phase == 8'd2) begin
+                        state <= IDLE;
+                        busy  <= 1'b0;
+                        done  <= 1'b1;
+                    end else begin
+                        phase <= phase + 8'd1;
+                    end
                 end
             endcase
         end

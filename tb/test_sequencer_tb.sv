@@ -80,7 +80,8 @@ module test_sequencer_tb;
                 bad_high = bad_high + 1;
             low_cycles = 0;
         end
-        if (!busy && busy_last && low_cycles != expected_half)
+        // the last low phase runs on for the two clocks of the count's drain
+        if (!busy && busy_last && low_cycles != expected_half + 2)
             bad_low = bad_low + 1;
         if (busy && busy_last && count < count_last)
             count_drops = count_drops + 1;
@@ -214,7 +215,9 @@ module test_sequencer_tb;
                          input int expected, output int start_to_done);
         logic finished;
         int   started;
-        clear_monitor(half);
+        int   effective;
+        effective = (half == 0) ? 1 : half;
+        clear_monitor(effective);
         started = cycle;
         pulse_start(length, half);
         // a burst that runs long is waited out, so the next case starts idle
@@ -222,10 +225,10 @@ module test_sequencer_tb;
         start_to_done = done_cycle - started;
         check(finished, "done after the burst");
         check(rises == length, $sformatf("%0d injections, expected %0d", rises, length));
-        check(bad_high == 0, $sformatf("%0d high phases not %0d cycles", bad_high, half));
-        check(bad_low == 0, $sformatf("%0d low phases not %0d cycles", bad_low, half));
-        check(busy_cycles == 2 * length * half,
-              $sformatf("busy for %0d cycles, expected %0d", busy_cycles, 2 * length * half));
+        check(bad_high == 0, $sformatf("%0d high phases not %0d cycles", bad_high, effective));
+        check(bad_low == 0, $sformatf("%0d low phases not %0d cycles", bad_low, effective));
+        check(busy_cycles == 2 * length * effective + 2,
+              $sformatf("busy for %0d cycles, expected %0d", busy_cycles, 2 * length * effective + 2));
         check(count_drops == 0, $sformatf("count fell %0d times during the burst", count_drops));
         check(done_while_busy == 0, "done and busy together");
         check(count == expected, $sformatf("count %0d, expected %0d", count, expected));
@@ -325,14 +328,41 @@ module test_sequencer_tb;
         check(busy && inj_en && !done, "busy and inj_en within four cycles of the start");
         wait_done(100, finished);
         check(finished, "done after the burst");
-        check(busy_cycles == 30, $sformatf("busy for %0d cycles, expected 30", busy_cycles));
+        check(busy_cycles == 32, $sformatf("busy for %0d cycles, expected 32", busy_cycles));
         check(done_while_busy == 0, "done and busy together");
         clear_monitor(3);
         pulse_start(8'd0, 8'd3);
         cycles(20);
-        check(done && !busy && count == 0 && rises == 0 && busy_cycles == 0,
-              "a burst of zero pulses gives done alone");
+        check(done && !busy && count == 0 && rises == 0 && busy_cycles == 2,
+              "a burst of zero pulses gives two busy cycles and done, with no injection");
         end_case("done_and_busy");
+
+        // a hit late in the last period of the shortest bursts still counts,
+        // because the count stays open for the synchroniser after the burst
+        begin_case("short_half_period");
+        edges = 1;
+        for (int half = 0; half <= 2; half++)
+            burst(8'd1, half[7:0], 1, burst_time);
+        burst(8'd255, 8'd3, 255, burst_time);
+        end_case("short_half_period");
+
+        // a start left high through a reset is no edge, and starts nothing
+        begin_case("start_through_reset");
+        @(negedge clk);
+        rst_n = 1'b0;
+        cycles(2);
+        start = 1'b1;
+        cycles(4);
+        check(!busy && !done && !inj_en && count == 0, "outputs cleared in reset");
+        clear_monitor(4);
+        rst_n = 1'b1;
+        cycles(40);
+        check(!busy && !inj_en && rises == 0, "no burst from a start held through reset");
+        start = 1'b0;
+        cycles(4);
+        edges = 1;
+        burst(8'd2, 8'd4, 2, burst_time);
+        end_case("start_through_reset");
 
         // a start during the burst, and one held high over its end
         begin_case("start_while_busy");

@@ -57,7 +57,7 @@ its working current.
 | VDD, VSS | every cell | supply | 1.62 to 1.98 V |
 
 The injected charge per volt of the extracted core is 61,200 e-/V at tt
-(9.81 fF, the 9.245 fF MIM capacitor with 0.6 fF of wiring from its bottom
+(9.81 fF, the 9.245 fF MIM capacitor with 0.56 fF of wiring from its bottom
 plate to IN), 73,700 e-/V at the high and 50,400 e-/V at the low capacitor
 corner, so 26.6 mV between INJ_HI and INJ_LO injects 1630 e- at tt. The
 datasheet lists every corner.
