@@ -843,8 +843,9 @@ the latency of the hit synchroniser, so every hit falls in the period in which
 it rose. The same reading found that rst_n was released straight into the
 flip-flops, which meets recovery and removal only if the tester releases it
 clear of a clock edge. rst_n now asserts at once and is released through two
-flip-flops. After both changes the stock flow gave 17.1 ns of setup slack,
-0.13 ns of hold slack and no routing violation.
+flip-flops. With these changes and those of the review below, the stock flow
+gave 17.15 ns of setup slack, 0.082 ns of hold slack and no routing violation
+in the CI run.
 
 The logic bench first ran the model at its 0.1 ns step, which took three
 minutes. The bench runs it at 1 ns, which still resolves the rise poles and
@@ -1013,3 +1014,8 @@ A start left high through a reset was taken as a new edge after the release;
 its synchroniser now resets high. The logic bench gained the cases
 short_half_period and start_through_reset, each of which fails on the
 sequencer before the change.
+
+The whole CI run (``.ci/run`` on a fresh clone of 074f088, empty HOME, 8
+cores) took 24 min 9 s, of which the channel's spec check took 1312 s with
+the four test-mode corners in parallel. Both configurations ended in
+SIGNOFF PASS, and the four planted faults were caught.

@@ -27,6 +27,8 @@ set rows {
     startup_false_hits    {False hits after power-up}                           {0}        {extracted core, schematic discriminator} last
     test_charge           {Test mode, count of 64 x 1.63 ke-}                   {64}       {extracted core, schematic discriminator, sequencer RTL} last
     test_zero             {Test mode, count of 64 x zero charge}                {0}        {extracted core, schematic discriminator, sequencer RTL} last
+    test_hit_edges_charge {Test mode, HIT edges at the pin, 1.63 ke- burst}     {64}       {extracted core, schematic discriminator, sequencer RTL} last
+    test_hit_edges_zero   {Test mode, HIT edges at the pin, zero-charge burst}  {0}        {extracted core, schematic discriminator, sequencer RTL} last
     inject_rise           {Hits of one rising INJ_EN edge}                      {1}        {extracted core, schematic discriminator} last
     inject_fall           {Hits of the falling INJ_EN edge}                     {0}        {extracted core, schematic discriminator} last
     inject_other          {Other hits of an injection}                          {0}        {extracted core, schematic discriminator} last

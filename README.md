@@ -94,7 +94,7 @@ specification's.
 | Model gain error against the transistors at 1.63 ke- | 2.19% | 6.07% (ss_cold) | at most 10% | model | model against extracted core |
 | Model charge gain at 1.63 ke- | 51.7 mV/ke- | 45.8 (ss_cold) | at least 40 mV/ke- | model | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | no corners | 0 and 0 | logic | sequencer RTL with the model, Icarus |
-| Setup and hold slack, slow and fast, 5% derate | 17.09 ns, 0.133 ns | no corners | at least 0 ns | flow | stock flow, sky130hd |
+| Setup and hold slack, slow and fast, 5% derate | 17.15 ns, 0.082 ns | no corners | at least 0 ns | flow | stock flow, sky130hd |
 | Routing violations | 0 | no corners | 0 | flow | stock flow, sky130hd |
 | Untrimmed threshold dispersion (stretch) | 136 e- | 159 (ss_cold) | at most 100 e- | mismatch | extracted core, schematic discriminator |
 | Noise (stretch) | 70.9 e- | 77.0 (ss_hot) | at most 60 e- | noise | extracted core |
