@@ -34,6 +34,67 @@ proc require {values names path} {
     }
 }
 
+# command benches
+
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+proc environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $env($name)
+}
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc installed {name} {
+    set path [auto_execok $name]
+    if {$path eq ""} {
+        error "$name is not installed on this machine"
+    }
+    return $path
+}
+
+# ngspice -b in the run folder, on one thread and with the project on its
+# source path. Its exit status misses most failures of a batch run, so any
+# error line in its log voids the run, as does an output it did not write.
+proc spice_run {directory deck outputs} {
+    foreach output $outputs {
+        file delete -force [file join $directory $output]
+    }
+    write_text [file join $directory .spiceinit] "set num_threads=1\nset sourcepath = ( $bench::root )\n"
+    set log [file join $directory [file rootname $deck].log]
+    set here [pwd]
+    cd $directory
+    set status [catch {
+        exec {*}[installed ngspice] -b $deck >& $log
+    } message]
+    cd $here
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    if {$status} {
+        error "ngspice on $deck failed: $message (see $log)"
+    }
+    foreach line [split $text \n] {
+        if {[regexp -nocase {error|abort|too small|singular} $line]} {
+            error "ngspice on $deck: $line (see $log)"
+        }
+    }
+    foreach output $outputs {
+        if {![file exists [file join $directory $output]]} {
+            error "ngspice on $deck wrote no $output (see $log)"
+        }
+    }
+}
+
 # rest level of OUT before the charge, checked against a dead or railed reset
 proc baseline {t out in start} {
     lassign [rest_levels $t $out $in $start] base input

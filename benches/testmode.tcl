@@ -10,7 +10,7 @@ source [file join [file dirname [info script]] figures.tcl]
 # The test clock runs at 20 MHz, which keeps the shortest HIT at 1.63 ke-
 # (240 ns) over four clock cycles. Between the bursts the tester waits
 # 200 us with the clock stopped, because the charge burst lowers the
-# baseline through the leakage loop by about 150 e- and the zero-charge
+# baseline through the leakage loop by about 200 e- and the zero-charge
 # screen must start from the settled baseline.
 set pulses 64
 set half_period 12
@@ -26,14 +26,6 @@ set clock_restart [expr {$start_zero - 2e-6}]
 set stop [expr {$start_zero + $burst + 2e-6}]
 set stretch 4.5e-6
 
-proc setting {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 proc readable {path} {
     if {![file readable $path]} {
         error "$path: missing"
@@ -41,31 +33,8 @@ proc readable {path} {
     return [file normalize $path]
 }
 
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc seconds {value} {
     return [format %.9g $value]
-}
-
-# ngspice's exit status misses most failures of a batch run, so its log is
-# searched as well. Every message of the decks' own checks holds "error".
-proc simulate {directory name} {
-    set log [file join $directory $name.log]
-    if {[catch {exec ngspice -b [file join $directory $name.spice] >& $log} message]} {
-        error "ngspice failed on $name.spice ($message), see $log"
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[regexp -nocase {error|abort|too small|singular} $line]} {
-            error "$name.spice: [string trim $line], see $log"
-        }
-    }
 }
 
 proc bit_names {prefix} {
@@ -287,20 +256,20 @@ $control
 
 proc main {} {
     global pulses half_period start_charge start_zero level_change
-    set directory [file normalize [setting SIGNOFF_DIR]]
-    set header [readable [setting SIGNOFF_HEADER]]
-    set netlist [readable [setting SIGNOFF_NETLIST]]
+    set directory [file normalize [environment SIGNOFF_DIR]]
+    set header [readable [environment SIGNOFF_HEADER]]
+    set netlist [readable [environment SIGNOFF_NETLIST]]
     set root [pwd]
     set vvp [readable [file join $root build rtl test_sequencer.vvp]]
     cd $directory
 
     write_text testmode_threshold.spice [threshold_deck $root $header $netlist]
-    simulate $directory testmode_threshold
+    spice_run $directory testmode_threshold.spice testmode_threshold.txt
     set threshold [scalars testmode_threshold.txt]
     require $threshold {vdd threshold gain baseline input} testmode_threshold.txt
 
     write_text testmode_charge.spice [charge_deck $root $header $netlist]
-    simulate $directory testmode_charge
+    spice_run $directory testmode_charge.spice testmode_charge.txt
     set charge [scalars testmode_charge.txt]
     require $charge {charge_per_volt} testmode_charge.txt
     set levels [injection_levels [dict get $charge charge_per_volt]]
@@ -314,7 +283,7 @@ proc main {} {
 
     write_text testmode_burst.spice [burst_deck $root $header $netlist $vvp \
         [dict get $threshold vdd] [dict get $threshold threshold] $levels]
-    simulate $directory testmode_burst
+    spice_run $directory testmode_burst.spice {testmode_burst.txt testmode_record.dat}
     bench_testmode $directory
 }
 

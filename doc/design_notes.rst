@@ -945,6 +945,12 @@ time), and the tester waits 200 us between the bursts with the clock stopped.
 The zero-charge burst then starts within 8 e- (tt) and 10 e- (ss_cold) of the
 settled baseline, and a corner takes about 12 minutes.
 
+The test-mode script and the model bench were written with an ngspice runner
+each. Only the model bench's wrote the run folder's init file, so the
+test-mode decks ran on ngspice's default of two threads. The two command
+benches now share one runner in the figure script, which sets one thread and
+checks the log and the outputs of every deck.
+
 Crossings of the model and the injection
 ----------------------------------------
 

@@ -250,45 +250,6 @@ proc fit::gain_error {model channel} {
 
 # simulators
 
-proc fit::tool {name} {
-    set path [auto_execok $name]
-    if {$path eq ""} {
-        error "$name is not installed on this machine"
-    }
-    return $path
-}
-
-# ngspice -b in the run folder, which holds its .spiceinit and every file it
-# writes; any error line in its log voids the run
-proc fit::spice {directory deck outputs} {
-    foreach output $outputs {
-        file delete -force [file join $directory $output]
-    }
-    set log [file join $directory [file rootname $deck].log]
-    set here [pwd]
-    cd $directory
-    set status [catch {
-        exec {*}[tool ngspice] -b $deck >& $log
-    } message]
-    cd $here
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    if {$status} {
-        error "ngspice on $deck failed: $message (see $log)"
-    }
-    foreach line [split $text \n] {
-        if {[regexp -nocase {error|abort|too small|singular} $line]} {
-            error "ngspice on $deck: $line (see $log)"
-        }
-    }
-    foreach output $outputs {
-        if {![file exists [file join $directory $output]]} {
-            error "ngspice on $deck wrote no $output (see $log)"
-        }
-    }
-}
-
 proc fit::compile {directory {sources {}}} {
     variable root
     if {![llength $sources]} {
@@ -296,7 +257,7 @@ proc fit::compile {directory {sources {}}} {
     }
     set image [file join $directory model_step_tb.vvp]
     file delete -force $image
-    if {[catch {exec {*}[tool iverilog] -g2012 -o $image -s model_step_tb {*}$sources 2>@1} message]} {
+    if {[catch {exec {*}[installed iverilog] -g2012 -o $image -s model_step_tb {*}$sources 2>@1} message]} {
         error "iverilog failed: $message"
     }
     return $image
@@ -342,7 +303,7 @@ proc fit::model_run {image directory parameters stimulus table} {
     }
     lappend arguments +table=[file join $directory $table]
     file delete -force [file join $directory $table]
-    if {[catch {exec {*}[tool vvp] -n $image {*}$arguments 2>@1} output]} {
+    if {[catch {exec {*}[installed vvp] -n $image {*}$arguments 2>@1} output]} {
         error "model run failed: $output"
     }
     echo_check $output $parameters
@@ -413,24 +374,9 @@ proc fit::channel_deck {header netlist} {
     return [join $lines \n]\n
 }
 
-proc fit::write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc fit::environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        error "$name is not set"
-    }
-    return $env($name)
-}
-
 # bench
 
 proc fit::main {} {
-    variable root
     variable small_charge
     variable reference_charge
     variable start
@@ -445,13 +391,11 @@ proc fit::main {} {
         }
     }
 
-    # one thread a run; sourcepath lets the fixtures find their own includes
-    write [file join $directory .spiceinit] "set num_threads=1\nset sourcepath = ( $root )\n"
-    write [file join $directory model_block.spice] [block_deck $header $netlist]
-    write [file join $directory model_channel.spice] [channel_deck $header $netlist]
+    write_text [file join $directory model_block.spice] [block_deck $header $netlist]
+    write_text [file join $directory model_channel.spice] [channel_deck $header $netlist]
 
     # block runs: transimpedance, noise, rest and a small charge
-    spice $directory model_block.spice {model_feedback.dat model_block_scalars.txt model_step.dat}
+    spice_run $directory model_block.spice {model_feedback.dat model_block_scalars.txt model_step.dat}
     set cf_eff [feedback_at [measure::read_table [file join $directory model_feedback.dat] {feedback}] 2e6]
     set scalars [scalars [file join $directory model_block_scalars.txt]]
     require $scalars {output_noise charge start} model_block_scalars.txt
@@ -466,7 +410,7 @@ proc fit::main {} {
     set baseline [dict get $step base]
 
     # compared run, the whole channel at 1.63 ke-
-    spice $directory model_channel.spice {model_channel.dat}
+    spice_run $directory model_channel.spice {model_channel.dat}
     set channel [response [measure::read_table [file join $directory model_channel.dat] {v(xdut.out) v(in) i(vleak)}] $start]
     set channel_gain [measure::gain_mv_per_ke [expr {[dict get $channel top] - [dict get $channel base]}] $reference_charge]
     set channel_rise [measure::rise_time [dict get $channel t] [dict get $channel out] [dict get $channel base] [dict get $channel top] $start]

@@ -385,24 +385,24 @@ namespace eval ::modeltest {
 
     test spice-1.1 {a clean deck passes and leaves its output} -body {
         set path [deck model_divider_deck.spice]
-        fit::spice $path model_divider_deck.spice {model_divider.dat}
+        spice_run $path model_divider_deck.spice {model_divider.dat}
         dict get [measure::read_table [file join $path model_divider.dat] {v(b)}] v(b)
     } -result {0.0 0.1875 0.375 0.5625 0.75}
 
     test spice-1.2 {a deck with an error fails} -body {
         set path [deck model_error_deck.spice]
-        fit::spice $path model_error_deck.spice {model_divider.dat}
+        spice_run $path model_error_deck.spice {model_divider.dat}
     } -returnCodes error -match glob -result {ngspice on model_error_deck.spice failed*}
 
     test spice-1.3 {a deck that writes no output fails} -body {
         set path [deck model_silent_deck.spice]
-        fit::spice $path model_silent_deck.spice {model_divider.dat}
+        spice_run $path model_silent_deck.spice {model_divider.dat}
     } -returnCodes error -match glob -result {ngspice on model_silent_deck.spice wrote no model_divider.dat*}
 
     test spice-1.4 {an old output does not pass for a new one} -body {
         set path [deck model_silent_deck.spice]
         close [open [file join $path model_divider.dat] w]
-        fit::spice $path model_silent_deck.spice {model_divider.dat}
+        spice_run $path model_silent_deck.spice {model_divider.dat}
     } -returnCodes error -match glob -result {*wrote no model_divider.dat*}
 
     # fall constant
