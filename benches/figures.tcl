@@ -63,13 +63,14 @@ proc installed {name} {
 }
 
 # ngspice -b in the run folder, on one thread and with the project on its
-# source path. Its exit status misses most failures of a batch run, so any
-# error line in its log voids the run, as does an output it did not write.
+# source path. setcs keeps the path's case, which set would fold to lower
+# case. The exit status misses most failures of a batch run, so any error
+# line in the log voids the run, as does an output the deck did not write.
 proc spice_run {directory deck outputs} {
     foreach output $outputs {
         file delete -force [file join $directory $output]
     }
-    write_text [file join $directory .spiceinit] "set num_threads=1\nset sourcepath = ( $bench::root )\n"
+    write_text [file join $directory .spiceinit] "set num_threads=1\nsetcs sourcepath = ( '$bench::root' )\n"
     set log [file join $directory [file rootname $deck].log]
     set here [pwd]
     cd $directory

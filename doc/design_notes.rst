@@ -949,7 +949,10 @@ The test-mode script and the model bench were written with an ngspice runner
 each. Only the model bench's wrote the run folder's init file, so the
 test-mode decks ran on ngspice's default of two threads. The two command
 benches now share one runner in the figure script, which sets one thread and
-checks the log and the outputs of every deck.
+checks the log and the outputs of every deck. Its first version set the source
+path with ``set``, which folds the path to lower case, so in a clone under a
+folder with capital letters neither command bench found the fixture's
+includes and CI failed. The path is now set with ``setcs``.
 
 Crossings of the model and the injection
 ----------------------------------------
