@@ -65,7 +65,8 @@ proc installed {name} {
 # ngspice -b in the run folder, on one thread and with the project on its
 # source path. setcs keeps the path's case, which set would fold to lower
 # case. The exit status misses most failures of a batch run, so any error
-# line in the log voids the run, as does an output the deck did not write.
+# line in the log voids the run, as does a file that d_cosim could not open,
+# a port count it did not match, or an output the deck did not write.
 proc spice_run {directory deck outputs} {
     foreach output $outputs {
         file delete -force [file join $directory $output]
@@ -85,7 +86,7 @@ proc spice_run {directory deck outputs} {
         error "ngspice on $deck failed: $message (see $log)"
     }
     foreach line [split $text \n] {
-        if {[regexp -nocase {error|abort|too small|singular} $line]} {
+        if {[regexp -nocase {error|abort|too small|singular|unable to open|mismatched} $line]} {
             error "ngspice on $deck: $line (see $log)"
         }
     }

@@ -260,7 +260,7 @@ proc main {} {
     set header [readable [environment SIGNOFF_HEADER]]
     set netlist [readable [environment SIGNOFF_NETLIST]]
     set root [pwd]
-    set vvp [readable [file join $root build rtl test_sequencer.vvp]]
+    set image [readable [file join $root build rtl test_sequencer.vvp]]
     cd $directory
 
     write_text testmode_threshold.spice [threshold_deck $root $header $netlist]
@@ -281,6 +281,10 @@ proc main {} {
     puts $handle [format "inj_lo %.6f\ninj_hi %.6f" {*}$levels]
     close $handle
 
+    # ngspice folds the case of sim_args, so the image is copied into the
+    # run folder under a lower-case name and named relative to it
+    set vvp test_sequencer.vvp
+    file copy -force $image [file join $directory $vvp]
     write_text testmode_burst.spice [burst_deck $root $header $netlist $vvp \
         [dict get $threshold vdd] [dict get $threshold threshold] $levels]
     spice_run $directory testmode_burst.spice {testmode_burst.txt testmode_record.dat}

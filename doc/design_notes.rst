@@ -952,7 +952,13 @@ benches now share one runner in the figure script, which sets one thread and
 checks the log and the outputs of every deck. Its first version set the source
 path with ``set``, which folds the path to lower case, so in a clone under a
 folder with capital letters neither command bench found the fixture's
-includes and CI failed. The path is now set with ``setcs``.
+includes and CI failed. The path is now set with ``setcs``. The next CI run, in
+the same kind of folder, found that ngspice folds the case of d_cosim's
+sim_args as well, so Icarus could not open the sequencer's image, the
+co-simulator had no ports, done never rose, and the bench failed on its
+missing readback. The image is now copied into the run folder and named
+relative to it, and the runner also fails a run on a file that d_cosim could
+not open or a port count that it did not match.
 
 Crossings of the model and the injection
 ----------------------------------------
