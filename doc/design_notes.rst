@@ -1033,4 +1033,8 @@ sequencer before the change.
 The whole CI run (``.ci/run`` on a fresh clone of 074f088, empty HOME, 8
 cores) took 24 min 9 s, of which the channel's spec check took 1312 s with
 the four test-mode corners in parallel. Both configurations ended in
-SIGNOFF PASS, and the four planted faults were caught.
+SIGNOFF PASS, and the four planted faults were caught. After the runner was
+shared and its two faults mended, the CI run on a fresh clone of 028f02c took
+20 min 4 s, with the same figures except the test mode's thresholds at the
+slow and fast corners, which moved by up to 1.6 mV now that its decks run on
+one thread like the model bench's (whose baselines they now match).
