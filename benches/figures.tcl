@@ -250,13 +250,15 @@ proc sum {values} {
     return $total
 }
 
-proc bench_count {directory} {
+# input names the channel's input vector, which the noise benches move off
+# the detector's node
+proc bench_count {directory {input v(in)}} {
     set values [scalars [file join $directory count_scalars.txt]]
     require $values {threshold vdd leakage mip_start ref_start period pulses} count_scalars.txt
-    set table [measure::read_table [file join $directory count.dat] {v(hit) v(xdut.out) v(in) i(vleak)}]
+    set table [measure::read_table [file join $directory count.dat] [list v(hit) v(xdut.out) $input i(vleak)]]
     set t [dict get $table time]
     set mip_start [dict get $values mip_start]
-    lassign [baseline $t [dict get $table v(xdut.out)] [dict get $table v(in)] $mip_start] base drop
+    lassign [baseline $t [dict get $table v(xdut.out)] [dict get $table $input] $mip_start] base drop
     set leak [leakage $t [dict get $table i(vleak)] $mip_start [dict get $values leakage]]
     set edges [measure::crossings $t [dict get $table v(hit)] [expr {[dict get $values vdd] / 2.0}] rise]
     set period [dict get $values period]
