@@ -399,9 +399,48 @@ proc settle_time {t v base amplitude fraction start} {
     return [measure::return_time $t $v $base $amplitude $fraction $start]
 }
 
+# OUT after a 0.2 nA leakage step. The settling time runs from the step
+# until OUT stays within 10% of its peak deviation around the final level,
+# on both sides, so an undershoot through the band counts as much as a
+# slow return.
+proc bench_leak_step {directory} {
+    set values [scalars [file join $directory leak_step_scalars.txt]]
+    require $values {step} leak_step_scalars.txt
+    set table [measure::read_table [file join $directory leak_step.dat] {v(xdut.out)}]
+    set t [dict get $table time]
+    set out [dict get $table v(xdut.out)]
+    set step [dict get $values step]
+    set end [lindex $t end]
+    if {$end < $step + 100e-6} {
+        error [format "the record ends %.3g us after the leakage step, short of the 100 us needed" \
+            [expr {($end - $step) * 1e6}]]
+    }
+
+    set before [measure::window_mean $t $out [expr {$step - 10e-6}] [expr {$step - 1e-6}]]
+    set after [measure::window_mean $t $out [expr {$end - 40e-6}] $end]
+    lassign [measure::peak $t $out $step $end] peak_time high
+    set peak [expr {($high - $before) * 1000.0}]
+    if {!($peak >= 0.5)} {
+        error [format "OUT rises %.3f mV after the leakage step, too little to judge its settling" $peak]
+    }
+    set dip $high
+    foreach time $t value $out {
+        if {$time >= $peak_time && $value < $dip} {
+            set dip $value
+        }
+    }
+    set settle [expr {[settle_time $t $out $after [expr {$high - $after}] 0.1 $peak_time] + $peak_time - $step}]
+
+    measure::figure step_peak_mv $peak
+    measure::figure leak_overshoot_pct [expr {100.0 * max(0.0, $after - $dip) / ($high - $after)}]
+    measure::figure leak_settle_us [expr {$settle * 1e6}]
+    measure::figure step_residual_mv [expr {($after - $before) * 1000.0}]
+}
+
 # The run must hold the sample's own draw after the nominal part, and the
 # nominal part none. The pair has equal geometry, so without mismatch its
-# two threshold shifts are equal.
+# two threshold shifts are equal, and a sample whose pair is equal was run
+# without mismatch.
 proc draw_check {values} {
     set tolerance 1e-9
     foreach side {p n} {
@@ -415,7 +454,31 @@ proc draw_check {values} {
     if {abs($nominal) > $tolerance} {
         error "the nominal part carries mismatch, its pair differs by $nominal V"
     }
-    return [expr {([dict get $values draw_sample_p] - [dict get $values draw_sample_n]) * 1000.0}]
+    set pair [expr {[dict get $values draw_sample_p] - [dict get $values draw_sample_n]}]
+    if {abs($pair) <= $tolerance} {
+        error "the sample carries no mismatch draw, its pair differs by $pair V"
+    }
+    return [expr {$pair * 1000.0}]
+}
+
+# HIT after the charge may stay high through a discriminator hold-off of up
+# to 1 us, so it is judged from 1.5 us after the charge, over at least 500 ns
+# of record. Returns whether HIT is high anywhere in that window, and the
+# time from the charge to the last fall of HIT before it (empty without one).
+proc hit_release {t hit half start} {
+    set from [expr {$start + 1.5e-6}]
+    set to [expr {$from + 500e-9}]
+    if {[lindex $t end] < $to} {
+        error [format "the pulse record ends at %.6g s, before HIT has been low for 500 ns from %.6g s" \
+            [lindex $t end] $from]
+    }
+    lassign [measure::peak $t $hit $from [lindex $t end]] peak_time top
+    set stuck [expr {max($top, [measure::value_at $t $hit $from]) >= $half}]
+    set falls [measure::crossings $t $hit $half fall $start]
+    if {![llength $falls]} {
+        return [list $stuck ""]
+    }
+    return [list $stuck [expr {[lindex $falls end] - $start}]]
 }
 
 # One fixed VTH, the corner's nominal threshold, for every sample. The figure
@@ -433,7 +496,7 @@ proc bench_mismatch {directory} {
     set fixed [dict get $values fixed_threshold]
     set half [expr {[dict get $values vdd] / 2.0}]
 
-    set table [measure::read_table [file join $directory mismatch_pulse.dat] {v(xdut.out) v(in) i(vleak)}]
+    set table [measure::read_table [file join $directory mismatch_pulse.dat] {v(xdut.out) v(in) v(hit) i(vleak)}]
     set t [dict get $table time]
     set out [dict get $table v(xdut.out)]
     lassign [rest_levels $t $out [dict get $table v(in)] $start] base input
@@ -454,6 +517,7 @@ proc bench_mismatch {directory} {
     if {!($volts_per_electron > 0)} {
         error "OUT does not rise after the charge"
     }
+    lassign [hit_release $t [dict get $table v(hit)] $half $start] hit_stuck hit_fall
 
     set trip [measure::read_table [file join $directory mismatch_trip.dat] {v(hit) v(vth)}]
     set edges [measure::crossings [dict get $trip time] [dict get $trip v(hit)] $half rise [dict get $values ramp_start]]
@@ -462,7 +526,9 @@ proc bench_mismatch {directory} {
     }
     set trip_voltage [measure::value_at [dict get $trip time] [dict get $trip v(vth)] [lindex $edges 0]]
 
-    # every rising HIT edge after each INJ_EN edge, not one per edge
+    # Every rising HIT edge after each INJ_EN edge counts, not one per edge.
+    # A HIT already high when INJ_EN rises counts as one more, because it
+    # gives no edge at all.
     set zero [measure::read_table [file join $directory mismatch_zero.dat] {v(hit) v(xdut.out) v(in)}]
     set rise [dict get $values injection_rise]
     set fall [dict get $values injection_fall]
@@ -470,7 +536,7 @@ proc bench_mismatch {directory} {
         error "the zero-charge record does not hold both INJ_EN edges"
     }
     set edges [measure::crossings [dict get $zero time] [dict get $zero v(hit)] $half rise]
-    set injection_hits 0
+    set injection_hits [expr {[measure::value_at [dict get $zero time] [dict get $zero v(hit)] $rise] >= $half}]
     set rest_hits 0
     foreach edge $edges {
         if {$edge >= $rise} {
@@ -493,6 +559,10 @@ proc bench_mismatch {directory} {
     measure::figure fixed_threshold_v $fixed
     measure::figure nominal_baseline_v [dict get $values nominal_baseline]
     measure::figure pair_draw_mv $pair_draw
+    measure::figure hit_stuck $hit_stuck
+    if {$hit_fall ne ""} {
+        measure::figure hit_fall_ns [expr {$hit_fall * 1e9}]
+    }
 }
 
 # INJ_LO stays at 0.42 V, where the switches settle in nanoseconds, and
@@ -653,6 +723,14 @@ proc bench_testmode {directory} {
         lappend shifts $shift
     }
 
+    # A HIT already high when a burst starts gives that burst no edge to count.
+    set high_at_start 0
+    foreach from [list $start_charge $start_zero] {
+        if {[measure::value_at $t [dict get $table v(hit)] $from] >= $half} {
+            incr high_at_start
+        }
+    }
+
     # HIT must stay high for two clock cycles to be counted
     set widths {}
     foreach rise [measure::crossings $t [dict get $table v(hit)] $half rise $start_charge $done_charge] {
@@ -668,6 +746,7 @@ proc bench_testmode {directory} {
     measure::figure injections_zero [lindex $injections 1]
     measure::figure hit_edges_charge [lindex $hits 0]
     measure::figure hit_edges_zero [lindex $hits 1]
+    measure::figure hit_high_at_start $high_at_start
     foreach burst {charge zero} shift $shifts {
         measure::figure rest_shift_${burst}_mv [expr {$shift * 1000.0}]
         measure::figure rest_shift_${burst}_e [expr {$shift / $gain}]

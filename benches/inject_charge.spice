@@ -1,31 +1,13 @@
-injection charge per edge
-.include circuits/injection.spice
-
-.param vhi=0.8 vlo=0.7
-
-vsupply vdd 0 {vdd}
-
-* IN held at the input device's level, current read here
-vin in 0 0.65
-
-* tester pins
-vhi hi_pin 0 {vhi}
-rhi hi_pin hi 1k
-vlo lo_pin 0 {vlo}
-rlo lo_pin lo 1k
-ven en_pin 0 pulse(0 {vdd} 100n 0.5n 0.5n 499.5n 2u 1)
-ren en_pin en 1k
-
-xinj in en hi lo vdd 0 injection
-
-* charge counter, 1 V per 1000 electrons into IN
-* The current is integrated on a capacitor rather than with integ(), because the capacitor
-* takes the same time steps as Cinj and so keeps the charge of an edge exact.
-fcount count 0 vin 6241.509
-ccount count 0 1p
-rcount count 0 1e15
+injection charge per edge, into the held input of the extracted core
+.include circuits/csa_core.spice
+.include benches/detector.spice
+.include benches/testmode_held.spice
+vdd vdd 0 {vdd}
+.option method=gear reltol=1e-5
 
 .control
+save v(held_count)
+
 * 1630 e- on the typical Cinj of 9.245 fF
 let vstep = 28.24m
 
@@ -35,18 +17,15 @@ set case_kind = ( 1 2 3 3 3 3 )
 set case_lo = ( 0.75 0.82 0.3 0.6 0.9 1.2 )
 set case_dv = ( 0.1 $&vstep 0 0 0 0 )
 
-* edge windows, all inside the 900 ns run
+* edge windows of the held copy's INJ_EN, rising at 100 ns and falling at 600 ns
 set edge_name = ( rise fall )
 set edge_from = ( 95n 595n )
 set edge_to = ( 400n 900n )
-set quiet_from = ( 450n 850n )
-set quiet_to = ( 590n 900n )
 
 * A failed measure keeps its old value, so every one starts from a sentinel and is checked.
 set failed = 0
 set q_zero = 0
 set glitch = 0
-set idd = 0
 
 let k = 1
 while k <= 6
@@ -54,11 +33,11 @@ while k <= 6
   let kind = $case_kind[$&k]
   let lo = $case_lo[$&k]
   let hi = lo + $case_dv[$&k]
-  alterparam vlo = $&lo
-  alterparam vhi = $&hi
+  alterparam held_lo = $&lo
+  alterparam held_hi = $&hi
   reset
-  tran 10p 900n 0 20p
-  let qin = 1000*v(count)
+  tran 0.1n 900n 0 1n
+  let qin = 1000*v(held_count)
 
   let e = 1
   while e <= 2
@@ -105,18 +84,6 @@ while k <= 6
       let settle = (t_settle - 100.25n)*1e9
       set settle_ns = "$&settle"
     end
-
-    * supply current at rest after the edge
-    set from = $quiet_from[$&e]
-    set to = $quiet_to[$&e]
-    let i_rest = 1e30
-    meas tran i_rest avg i(vsupply) from=$from to=$to
-    if i_rest > 1e29
-      echo "error: supply current not measured in case $name"
-      set failed = 1
-    end
-    let worst = max(abs(i_rest)*1e9, $idd)
-    set idd = "$&worst"
     let e = e + 1
   end
 
@@ -130,14 +97,12 @@ if $failed eq 0
   let q_zero_e = $q_zero
   let glitch_e = $glitch
   let settle_ns = $settle_ns
-  let idd_na = $idd
   echo "cinj_ff = $&cinj_ff"
   echo "q_rise_e = $&q_rise_e"
   echo "q_fall_e = $&q_fall_e"
   echo "q_zero_e = $&q_zero_e"
   echo "glitch_e = $&glitch_e"
   echo "settle_ns = $&settle_ns"
-  echo "idd_na = $&idd_na"
 end
 .endc
 .end

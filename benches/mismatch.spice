@@ -42,9 +42,12 @@ echo "draw_sample_p $&draw" >> mismatch_scalars.txt
 let draw = @m.xdut.xdiscriminator.xminn.msky130_fd_pr__nfet_01v8[delvto]
 echo "draw_sample_n $&draw" >> mismatch_scalars.txt
 
-* gain and return, with a record long enough for the slowest sample
-tran 0.1n 10u 0 1n
-wrdata mismatch_pulse.dat v(xdut.out) v(in) i(vleak)
+* gain, return and the fall of HIT, at the fixed VTH
+* The record ends 2.2 us after the charge: past the 1 us limit of the
+* return, and past a discriminator hold-off of up to 1 us with the window
+* in which HIT must be low.
+tran 0.1n 2.5u 0 2n
+wrdata mismatch_pulse.dat v(xdut.out) v(in) v(hit) i(vleak)
 meas tran sample_rest avg v(xdut.out) from=100n to=290n
 let high = sample_rest + 0.08
 let low = sample_rest - 0.08
@@ -58,20 +61,20 @@ alterparam vth_end = $ramp_low
 alterparam tvth=1u
 alterparam tvth_end=17u
 reset
-tran 1n 18u 0 10n
+tran 1n 18u 0 50n
 wrdata mismatch_trip.dat v(hit) v(vth)
 
-* zero-charge injection at the fixed VTH, INJ_EN rising at 1 us and falling at 4 us
+* zero-charge injection at the fixed VTH, INJ_EN rising at 1 us and falling at 2.5 us
 alterparam vth_set = $threshold
 alterparam vth_end = $threshold
 alterparam inj_hi=0.45
 alterparam inj_lo=0.45
 alterparam tinj=1u
-alterparam winj=3u
+alterparam winj=1.5u
 alterparam pinj=10u
 alterparam ninj=1
 reset
-tran 0.1n 7u 0 2n
+tran 0.1n 4u 0 4n
 wrdata mismatch_zero.dat v(hit) v(xdut.out) v(in)
 
 let supply = v(vdd)[0]
@@ -80,6 +83,6 @@ echo "charge 1630" >> mismatch_scalars.txt
 echo "start 300e-9" >> mismatch_scalars.txt
 echo "ramp_start 1e-6" >> mismatch_scalars.txt
 echo "injection_rise 1e-6" >> mismatch_scalars.txt
-echo "injection_fall 4e-6" >> mismatch_scalars.txt
+echo "injection_fall 2.5e-6" >> mismatch_scalars.txt
 .endc
 .end

@@ -33,6 +33,21 @@ proc readable {path} {
     return [file normalize $path]
 }
 
+# The sequencer is compiled from its source for every run, so that an edit
+# of the RTL is never simulated from an old image. ngspice folds the case of
+# sim_args, so the image goes into the run folder under a lower-case name
+# and is named relative to it.
+proc sequencer_image {root directory} {
+    set source [readable [file join $root rtl test_sequencer.sv]]
+    set name test_sequencer.vvp
+    set image [file join $directory $name]
+    file delete -force $image
+    if {[catch {exec {*}[installed iverilog] -g2012 -o $image $source 2>@1} message]} {
+        error "the test sequencer does not compile: $message"
+    }
+    return $name
+}
+
 proc seconds {value} {
     return [format %.9g $value]
 }
@@ -102,8 +117,8 @@ end
 }]
 }
 
-# The record is resampled every 5 ns (the step of the tran line) for the
-# figures. Two short stretches keep their full resolution for plots.
+# The record keeps every solver point, so that no HIT pulse is lost
+# between print steps. Two short stretches are also written for plots.
 proc burst_control {half} {
     global start_charge start_zero stretch
     set scalars testmode_burst.txt
@@ -141,7 +156,7 @@ setscale time
 wrdata testmode_wave_$burst.dat out hit inj_en
 }]
     }
-    append text "\nsetplot \$record\nlinearize v(inj_en_seq) v(hit) v(xdut.out)\n"
+    append text "\nsetplot \$record\n"
     append text "wrdata testmode_record.dat v(inj_en_seq) v(hit) v(xdut.out)\n"
     return $text
 }
@@ -260,7 +275,6 @@ proc main {} {
     set header [readable [environment SIGNOFF_HEADER]]
     set netlist [readable [environment SIGNOFF_NETLIST]]
     set root [pwd]
-    set image [readable [file join $root build rtl test_sequencer.vvp]]
     cd $directory
 
     write_text testmode_threshold.spice [threshold_deck $root $header $netlist]
@@ -281,17 +295,17 @@ proc main {} {
     puts $handle [format "inj_lo %.6f\ninj_hi %.6f" {*}$levels]
     close $handle
 
-    # ngspice folds the case of sim_args, so the image is copied into the
-    # run folder under a lower-case name and named relative to it
-    set vvp test_sequencer.vvp
-    file copy -force $image [file join $directory $vvp]
+    set vvp [sequencer_image $root $directory]
     write_text testmode_burst.spice [burst_deck $root $header $netlist $vvp \
         [dict get $threshold vdd] [dict get $threshold threshold] $levels]
     spice_run $directory testmode_burst.spice {testmode_burst.txt testmode_record.dat}
     bench_testmode $directory
 }
 
-if {[catch main message]} {
-    puts stderr "testmode: $message"
-    exit 1
+# run as a script, not when a test sources the procedures
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch main message]} {
+        puts stderr "testmode: $message"
+        exit 1
+    }
 }
