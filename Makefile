@@ -31,7 +31,7 @@ test:
 signoff: all
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-channel:
+channel: layout
 	$(SIGNOFF) sim signoff/sweptcharge.toml count --corner tt
 
 # each block's shortest bench at the crossings of the specification's ranges;

@@ -115,8 +115,9 @@ is drawn by `layout/csa_core.tcl` and pictured in `doc/csa_core_layout.png`.
 ## Use
 
 ```
+make channel    # draws the core, then runs the count bench at tt: 16 x 800 e- and 16 x 1.63 ke-
+make test       # the tests of the figure scripts, the model, the logic bench and the decks
 make layout     # draws the core into build/gds/csa_core.gds
-make channel    # the count bench at tt: 16 x 800 e- and 16 x 1.63 ke-
 make check      # draws, validates, runs the project's tests, signs off, prints the open items
 make crossings  # each block's shortest bench at the crossing corners, outside CI
 make datasheet  # the datasheet's longer records into build/datasheet, outside CI
