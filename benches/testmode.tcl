@@ -118,7 +118,9 @@ end
 }
 
 # The record keeps every solver point, so that no HIT pulse is lost
-# between print steps. Two short stretches are also written for plots.
+# between print steps. Points after a breakpoint lie picoseconds apart at
+# times of hundreds of microseconds, so times are written to 15 digits.
+# Two short stretches are also written for plots.
 proc burst_control {half} {
     global start_charge start_zero stretch
     set scalars testmode_burst.txt
@@ -136,7 +138,7 @@ proc burst_control {half} {
         }
     }
 
-    append text "\nset wr_singlescale\nset wr_vecnames\nset record = \$curplot\n"
+    append text "\nset wr_singlescale\nset wr_vecnames\nset numdgt=14\nset record = \$curplot\n"
     foreach burst {charge zero} from [list $start_charge $start_zero] {
         set to [seconds [expr {$from + $stretch}]]
         set from [seconds $from]
@@ -161,9 +163,28 @@ wrdata testmode_wave_$burst.dat out hit inj_en
     return $text
 }
 
-proc burst_deck {root header netlist vvp vdd threshold levels} {
-    global pulses half_period clock_period reset_release start_charge start_width
-    global level_change level_ramp start_zero clock_restart stop
+# The test clock is a digital source read from a file, so that its edges
+# are events of the sequencer alone. As an analog pulse source through an
+# input bridge, every edge was a breakpoint of the transistor solution, and
+# the edges took about half of a burst's 840 timepoints a microsecond. Two
+# bursts of whole cycles, stopped while the sequencer waits between them.
+proc clock_text {} {
+    global clock_period level_change clock_restart stop
+    set text "0 0s\n"
+    set first [expr {$clock_period / 2}]
+    foreach start [list $first $clock_restart] end [list $level_change $stop] {
+        set cycles [expr {int(ceil(($end - $start) / $clock_period))}]
+        for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+            set rise [expr {$start + $cycle * $clock_period}]
+            append text "[seconds $rise] 1s\n[seconds [expr {$rise + $clock_period / 2}]] 0s\n"
+        }
+    }
+    return $text
+}
+
+proc burst_deck {root header netlist vvp clock vdd threshold levels} {
+    global pulses half_period reset_release start_charge start_width
+    global level_change level_ramp start_zero stop
     lassign $levels low high
     set low [format %.6f $low]
     set high [format %.6f $high]
@@ -184,22 +205,18 @@ proc burst_deck {root header netlist vvp vdd threshold levels} {
     }
     set release_end [seconds [expr {$reset_release + 0.5e-9}]]
     set ramp_end [seconds [expr {$level_change + $level_ramp}]]
-    set high_clock [seconds [expr {$clock_period / 2 - 0.5e-9}]]
-    set first_clock [seconds [expr {$clock_period / 2}]]
-    set first_cycles [expr {int(ceil(($level_change - $clock_period / 2) / $clock_period))}]
-    set second_cycles [expr {int(ceil(($stop - $clock_restart) / $clock_period))}]
-    set restart_time [seconds $clock_restart]
-    foreach name {clock_period reset_release level_change stop} {
+    foreach name {reset_release level_change stop} {
         set $name [seconds [set $name]]
     }
 
     # d_cosim takes the module's inputs in declaration order, then its outputs
-    set inputs [concat clk rst_n start [bit_names pulses] [bit_names half_period] hit]
+    set inputs [concat rst_n start [bit_names pulses] [bit_names half_period] hit]
     set outputs [concat inj_en busy done [bit_names count]]
     set digital_inputs {}
     foreach name $inputs {
         lappend digital_inputs d_$name
     }
+    set sequencer_inputs [linsert $digital_inputs 0 d_clk]
     set digital_outputs {}
     foreach name $outputs {
         lappend digital_outputs d_$name
@@ -228,10 +245,8 @@ xdut in hit vth inj_en_seq inj_hi_seq inj_lo ibias vdd 0 sweptcharge
 .option method=gear reltol=1e-5
 
 * tester pins of the sequencer
-* two clock bursts in series, stopped while the sequencer waits between bursts
-vclk clk_drive clk_gap pulse(0 {vdd} $first_clock 0.5n 0.5n $high_clock $clock_period $first_cycles)
-vclkrestart clk_gap 0 pulse(0 {vdd} $restart_time 0.5n 0.5n $high_clock $clock_period $second_cycles)
-rclk clk_drive clk 1k
+aclock [d_clk] test_clock
+.model test_clock d_source(input_file="$clock")
 vrst_n rst_n_drive 0 pwl(0 0 $reset_release 0 $release_end {vdd})
 rrst_n rst_n_drive rst_n 1k
 vstart start_drive 0 pwl($start_wave)
@@ -244,7 +259,7 @@ rinjhiseq inj_hi_seq_drive inj_hi_seq 1k
 * sequencer and its bridges
 atester [$inputs] [$digital_inputs] tester_input
 .model tester_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
-asequencer [$digital_inputs] [$digital_outputs] sequencer
+asequencer [$sequencer_inputs] [$digital_outputs] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$vvp"]
 
 * INJ_EN is held low until the first clock edge resets the sequencer, so
@@ -296,7 +311,9 @@ proc main {} {
     close $handle
 
     set vvp [sequencer_image $root $directory]
-    write_text testmode_burst.spice [burst_deck $root $header $netlist $vvp \
+    set clock testmode_clock.txt
+    write_text $clock [clock_text]
+    write_text testmode_burst.spice [burst_deck $root $header $netlist $vvp $clock \
         [dict get $threshold vdd] [dict get $threshold threshold] $levels]
     spice_run $directory testmode_burst.spice {testmode_burst.txt testmode_record.dat}
     bench_testmode $directory

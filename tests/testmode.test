@@ -70,32 +70,85 @@ namespace eval ::testmodetest {
         sequencer_image [source_root ""] [folder]
     } -returnCodes error -match glob -result {*rtl/test_sequencer.sv: missing}
 
+    # test clock
+
+    # edge times in ns and levels of the clock file
+    proc clock_edges {} {
+        set edges {}
+        foreach {time level} [regexp -all -inline {\S+} [clock_text]] {
+            lappend edges [expr {round($time * 1e12) / 1000.0}] $level
+        }
+        return $edges
+    }
+
+    test clock-1.1 {two bursts of whole cycles around the wait} -setup {
+        variable saved [list $::level_change $::clock_restart $::stop]
+        set ::level_change 200e-9
+        set ::clock_restart 1e-6
+        set ::stop 1.12e-6
+    } -body {
+        clock_edges
+    } -cleanup {
+        lassign $saved ::level_change ::clock_restart ::stop
+    } -result {0.0 0s 25.0 1s 50.0 0s 75.0 1s 100.0 0s 125.0 1s 150.0 0s 175.0 1s 200.0 0s 1000.0 1s 1025.0 0s 1050.0 1s 1075.0 0s 1100.0 1s 1125.0 0s}
+
+    test clock-1.2 {the bench's own schedule} -body {
+        set rises 0
+        set previous -1
+        foreach {time level} [clock_edges] {
+            if {!($time > $previous)} {
+                error "edge at $time ns does not follow $previous ns"
+            }
+            set previous $time
+            incr rises [expr {$level eq "1s"}]
+        }
+        list $rises [expr {$previous > $::stop * 1e9}]
+    } -result {3233 1}
+
     # burst record
+
+    # runs the record deck of tests/cases with the bench's own control
+    # lines, the bursts starting at 1 us and 6 us, and returns its folder
+    proc record_folder {} {
+        variable cases
+        set saved [list $::start_charge $::start_zero]
+        set ::start_charge 1e-6
+        set ::start_zero 6e-6
+        try {
+            set directory [folder]
+            set handle [open [file join $cases testmode_record_deck.spice]]
+            set deck [read $handle]
+            close $handle
+            append deck ".control\nset xtrtol=7\nsave v(xdut.out) v(hit) v(inj_en_seq) v(done)"
+            foreach bit {7 6 5 4 3 2 1 0} {
+                append deck " v(count$bit)"
+            }
+            append deck "\ntran 5n 12u 0 10n\n[burst_control 0.9].endc\n.end\n"
+            write_text [file join $directory record.spice] $deck
+            spice_run $directory record.spice {testmode_burst.txt testmode_record.dat}
+        } finally {
+            lassign $saved ::start_charge ::start_zero
+        }
+        return $directory
+    }
 
     # The record deck's HIT carries a 2 ns pulse, which a record resampled
     # every 5 ns would lose, and a 100 ns pulse.
-    test record-1.1 {the record keeps a HIT pulse shorter than the print step} -setup {
-        variable saved [list $::start_charge $::start_zero]
-        set ::start_charge 1e-6
-        set ::start_zero 6e-6
-    } -body {
-        variable cases
-        set directory [folder]
-        set handle [open [file join $cases testmode_record_deck.spice]]
-        set deck [read $handle]
-        close $handle
-        append deck ".control\nset xtrtol=7\nsave v(xdut.out) v(hit) v(inj_en_seq) v(done)"
-        foreach bit {7 6 5 4 3 2 1 0} {
-            append deck " v(count$bit)"
-        }
-        append deck "\ntran 5n 12u 0 10n\n[burst_control 0.9].endc\n.end\n"
-        write_text [file join $directory record.spice] $deck
-        spice_run $directory record.spice {testmode_burst.txt testmode_record.dat}
-        set table [measure::read_table [file join $directory testmode_record.dat] {v(inj_en_seq) v(hit) v(xdut.out)}]
+    test record-1.1 {the record keeps a HIT pulse shorter than the print step} -body {
+        set table [measure::read_table [file join [record_folder] testmode_record.dat] {v(inj_en_seq) v(hit) v(xdut.out)}]
         llength [measure::crossings [dict get $table time] [dict get $table v(hit)] 0.9 rise]
-    } -cleanup {
-        lassign $saved ::start_charge ::start_zero
     } -result 2
+
+    # Points 50 fs apart at 281 us, as the solver places them after a
+    # breakpoint, need 13 digits to stay apart.
+    test record-1.2 {times written to 15 digits} -body {
+        set handle [open [file join [record_folder] testmode_record.dat]]
+        gets $handle
+        set fields [regexp -all -inline {\S+} [gets $handle]]
+        close $handle
+        regexp {^[-+]?[0-9]\.([0-9]+)e} [lindex $fields 0] -> fraction
+        string length $fraction
+    } -result 14
 
     file delete -force $scratch
 }
