@@ -1038,3 +1038,235 @@ shared and its two faults mended, the CI run on a fresh clone of 028f02c took
 20 min 4 s, with the same figures except the test mode's thresholds at the
 slow and fast corners, which moved by up to 1.6 mV now that its decks run on
 one thread like the model bench's (whose baselines they now match).
+
+Bench repairs and run time
+--------------------------
+
+The review of the channel as built (design review, V1 to V7 and D8) found
+benches whose rows could not fail on the case they exist for, and CI had
+grown to about 250 core-minutes. The benches were mended as follows. Every
+fix comes with a test of the figure script or of the decks that fails on the
+bench before it (``make test``).
+
+The zero-charge mismatch row counted rising HIT edges after INJ_EN rose. A
+sample whose threshold lies under its baseline has HIT high from the start,
+gives no edge and read 0. A HIT already high when INJ_EN rises now counts as
+one hit. The mismatch bench also saves HIT in the 1.63 ke- pulse record, and
+the new row ``hit_release_mismatch`` fails a sample whose HIT is high anywhere
+from 1.5 us to 2 us after the charge. The window leaves room for the pulse
+itself (HIT falls 220 to 420 ns after the charge at tt) and for a hold-off of
+up to 1 us in the discriminator. A sample whose discriminator pair carries
+equal threshold shifts was run without mismatch and now fails, as does a
+burst of the test mode that starts with HIT high (row
+``test_hit_low_at_start``).
+
+The test-mode bench ran the image that ``make rtl`` left in build/rtl, so an
+edited sequencer was simulated from its old image or, on a fresh clone, not
+at all. The bench now compiles rtl/test_sequencer.sv into its run folder. Its
+HIT-edge rows counted on a record resampled every 5 ns, where a shorter HIT
+pulse could vanish. The record now keeps every solver point. Its first run
+stopped in the figure script, because points a few picoseconds apart at
+281 us were written to nine digits and repeated a time, so the times are now
+written to 15 digits.
+
+The leakage-loop settling time took the last crossing of the upper band
+edge, so an undershoot through the lower edge was never seen. The figure is
+now computed in the figure script from both band edges, as the datasheet's
+settle bench does, and reads 119.4 us at tt with 0.004% overshoot
+(``leak_step``, tt, extracted core), as before.
+
+The charge of a zero-charge INJ_EN edge was taken on the schematic injection
+block with IN on an ideal source, so its net charge was zero by construction.
+The bench now measures the held copy of the extracted core (the copy that
+the test mode uses for its charge per volt). The block's own rest current
+(``idd_na``) is no longer printed, because the core's supply current no
+longer separates it. On the drawn core the net charge stays near 1 e-, but
+the largest excursion during an edge misses the 200 e- row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Net charge of a zero-charge edge
+     - Largest excursion
+     - Charge of the 1.63 ke- step
+   * - tt
+     - 1.18 e-
+     - 471 e-
+     - 1729 e-
+   * - ss_cold
+     - 1.04
+     - 501
+     - 2081
+   * - ss_hot
+     - 0.96
+     - 379
+     - 2081
+   * - ff_hot
+     - 1.22
+     - 413
+     - 1425
+
+The same bench on the schematic block gave 115 e- at tt. The excursion comes
+from the enable lines, which the layout runs beside the injection capacitor's
+bottom plate. The extracted core has 0.28 fF from INJ_EN, 0.62 fF from EN,
+1.32 fF from ENB and 0.15 fF from ENX to that plate, and while the switches
+hand over, the plate follows them through the 9.2 fF capacitor into IN. The
+excursion rises with the rising INJ_EN edge (up to 471 e- at tt) and falls
+with the falling one (down to 344 e-), and the net charge cancels within
+2 e-. The channel does not see it as a pulse: on the zero-charge injection of
+the mismatch bench OUT moves by less than 1 mV at tt and no sample gives a
+hit. The fix belongs in the layout of the injection block, with the bottom
+plate's wire shielded from the enable lines or kept at equal distance from
+EN and ENB so that their edges cancel. The layout was not changed here, so
+``injection_glitch`` fails at every corner.
+
+``make channel``, the first command of the README, needs the drawn core and
+stopped at once on a fresh clone. It now draws the core first. ``.ci/run``
+prints its own user and system time and that of every child at the end, in
+seconds and in core-minutes.
+
+Mismatch records and steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mismatch bench ran a 10 us pulse record at a largest step of 1 ns, an
+18 us trip ramp at 10 ns and a 7 us zero-charge record at 2 ns. The longest
+return of any sample in CI was 792 ns, the return limit is 1000 ns, and HIT
+must be judged by 2 us after the charge, so the pulse record now ends 2.2 us
+after the charge, with a largest step of 2 ns. A sample that has not returned
+by then reads the whole record (2200 ns) and still fails. The trip ramp keeps
+its range and rate, 80 mV either side of the baseline at 10 mV/us, at a
+largest step of 50 ns, because the HIT edge is resolved by the solver's own
+error control. The zero-charge record now runs 4 us, with INJ_EN rising at
+1 us and falling at 2.5 us (1.5 us after each edge, as the inject bench
+counts), at a largest step of 4 ns. On the zero-charge record of seed 2 at
+tt the OUT excursions after the two edges moved by less than 0.01 mV between
+2 ns and 4 ns steps.
+
+Seeds 1 to 6 at tt (``signoff sim signoff/sweptcharge.toml mismatch --corner
+tt --samples 6``, extracted core, schematic discriminator) before the change
+(commit 14bd808) and after it (commit 786ef9c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Gain before, after (mV/ke-)
+     - Threshold before, after (e-)
+     - Return before, after (ns)
+   * - 1
+     - 52.271, 52.307
+     - 434.8, 434.5
+     - 385.88, 385.88
+   * - 2
+     - 53.242, 53.277
+     - 465.7, 465.4
+     - 524.36, 524.34
+   * - 3
+     - 52.596, 52.626
+     - 183.3, 183.2
+     - 426.72, 426.70
+   * - 4
+     - 52.974, 53.014
+     - 197.5, 197.3
+     - 415.66, 415.64
+   * - 5
+     - 51.381, 51.425
+     - 474.9, 474.5
+     - 326.00, 326.02
+   * - 6
+     - 50.997, 51.041
+     - 503.8, 503.4
+     - 284.81, 284.84
+
+The tolerance set for the change was 0.1% of gain, 1 e- of threshold and
+0.1 ns of return. The gain rose by 0.035 to 0.044 mV/ke- (at most 0.09%),
+because the peak is sampled on coarser steps, the threshold fell by 0.1 to
+0.43 e- with it, the return moved by at most 0.03 ns and the trip offset by
+less than 1 uV. No sample changed its zero-charge count.
+
+CPU time
+~~~~~~~~
+
+CPU time is user plus system time from ``/usr/bin/time``. The machine was
+shared with other runs, which moves these times by some tens of percent from
+run to run, so each comparison below was made back to back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - One mismatch sample, seed 2 at tt, ngspice alone
+     - 69.8 s
+     - 23.9 s
+   * - One mismatch sample, seed 1 at ss_cold, ngspice alone
+     - 74.0 s
+     - 29.4 s
+   * - Mismatch, 6 samples at tt, ``signoff sim``
+     - 315.5 s
+     - 184.7 s
+   * - Test mode at tt, ``signoff sim``
+     - 693.9 s
+     - 380.8 s
+   * - Injection charge at tt, ``signoff sim``
+     - 18.7 s
+     - 41.7 s
+
+The six-sample run after the change ran under a heavier load than the one
+before it, and its samples ran two at a time, so the single-sample runs give
+the better ratio: 34% at tt and 40% at ss_cold.
+
+In the test mode's burst deck the clock was an analog pulse source through
+an input bridge, and each of its edges was a breakpoint of the transistor
+solution. The first 20 us of the burst deck took 16,865 timepoints and 51,204
+iterations with that clock and 8,799 timepoints and 28,755 iterations with
+the clock as a digital source (d_source) that the sequencer alone sees. What
+remains is spent on the injections, about 330 timepoints each. The 200 us
+wait between the bursts costs about 100 timepoints a microsecond and was
+kept. At tt the counts, edges, thresholds and levels are unchanged (64 and
+0, 64 and 0 edges, 0.66885 V), the rest shift before the bursts moved by
+under 0.01 mV, and the shortest HIT reads 217.5 ns on the full record
+against 215.0 ns on the resampled one.
+
+Scaled by these ratios, the last CI run's 140 core-minutes of mismatch
+become about 53 and its 70 core-minutes of test mode about 38, and the
+injection bench adds about 2, so CI with the new noise benches should come to
+about 150 core-minutes against the 180 allowed. This is an estimate from the
+runs above; CI itself was not run.
+
+Mismatch at fs, 1.62 V, 0 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mismatch bench was run once at the crossing corner fs, 1.62 V, 0 C with
+30 samples, outside CI (``signoff sim
+signoff/crossings/sweptcharge_crossings.toml mismatch --corner fs_cold_lv
+--samples 30``, commit 5cad0bb, extracted core, schematic discriminator).
+The fixed threshold is the corner's nominal 400 e-, 16.3 mV above its
+0.7015 V baseline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Worst
+   * - Charge gain at 1.63 ke-
+     - 40.63 mV/ke-
+     - 0.75 mV/ke-
+     - 39.28 mV/ke- (seed 13)
+   * - Threshold at the fixed VTH
+     - 360 e-
+     - 169 e-
+     - 34 e- (seed 13) and 727 e- (seed 23)
+
+Six of the 30 samples (seeds 3, 10, 13, 17, 22 and 27) have a gain under the
+specification's 40 mV/ke-, which at this corner holds only in the mean. The
+review traced the gain at this corner to the headroom of the amplifier's load
+(D8), and over the 30 samples the gain falls as the baseline rises
+(correlation -0.47), which points the same way. The 50 mV of extra headroom
+that the review asks for was not built here. Every sample
+returned within 818 ns, none gave a hit on the zero-charge injection, and
+every HIT fell within 750 ns of its charge.
