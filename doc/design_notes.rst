@@ -1072,8 +1072,9 @@ written to 15 digits.
 The leakage-loop settling time took the last crossing of the upper band
 edge, so an undershoot through the lower edge was never seen. The figure is
 now computed in the figure script from both band edges, as the datasheet's
-settle bench does, and reads 119.4 us at tt with 0.004% overshoot
-(``leak_step``, tt, extracted core), as before.
+settle bench does, and reads 119.4 us at tt and 149.8 us at ss_hot, with
+0.004% and 0.02% overshoot (``leak_step``, commit 786ef9c, extracted core),
+as before.
 
 The charge of a zero-charge INJ_EN edge was taken on the schematic injection
 block with IN on an ideal source, so its net charge was zero by construction.
@@ -1228,7 +1229,9 @@ wait between the bursts costs about 100 timepoints a microsecond and was
 kept. At tt the counts, edges, thresholds and levels are unchanged (64 and
 0, 64 and 0 edges, 0.66885 V), the rest shift before the bursts moved by
 under 0.01 mV, and the shortest HIT reads 217.5 ns on the full record
-against 215.0 ns on the resampled one.
+against 215.0 ns on the resampled one (``testmode``, commit 5cad0bb,
+extracted core, schematic discriminator, sequencer RTL). At ss_cold the same
+bench counts 64 and 0 with no HIT high at a burst's start, in 355 s of CPU.
 
 Scaled by these ratios, the last CI run's 140 core-minutes of mismatch
 become about 53 and its 70 core-minutes of test mode about 38, and the
