@@ -15,7 +15,7 @@ chit hit 0 10f
 xdisc out vth vbd hit vdd 0 discriminator
 
 .control
-save v(out_src) v(hit) v(vdd) i(vsup)
+save v(out_src) v(hit) v(xdisc.fire) v(vdd) i(vsup)
 tran 10n 178u 0 20n
 
 let vhalf = v(vdd)[0] / 2
@@ -44,15 +44,18 @@ if hit_open_high > vhalf
   let failed = 1
 end
 
+* Trip points are read at HIT. Releases are read at the comparator's own
+* output, because HIT falls a hold time later, 0.3 to 0.4 mV down the ramp.
+
 * crossings, preset so that a missing one is seen
 let t_up_low = -1
 let t_down_low = -1
 let t_up_high = -1
 let t_down_high = -1
 meas tran t_up_low when v(hit)=vhalf rise=1 from=6u to=48u
-meas tran t_down_low when v(hit)=vhalf fall=1 from=48u to=88u
+meas tran t_down_low when v(xdisc.fire)=vhalf fall=1 from=48u to=88u
 meas tran t_up_high when v(hit)=vhalf rise=1 from=94u to=136u
-meas tran t_down_high when v(hit)=vhalf fall=1 from=136u to=176u
+meas tran t_down_high when v(xdisc.fire)=vhalf fall=1 from=136u to=176u
 
 if t_up_low > 0
   meas tran v_up_low find v(out_src) at=$&t_up_low

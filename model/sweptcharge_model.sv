@@ -10,6 +10,7 @@ module sweptcharge_model #(
     parameter real    BASELINE = 0.6477,    // V
     parameter real    CINJ = 9.245e-15,     // F
     parameter real    HYSTERESIS = 3.4e-3,  // V, the discriminator's at tt
+    parameter real    HOLD = 361e-9,        // s, the discriminator's hold-off at tt
     parameter integer SEED = 1,
     parameter real    TIME_STEP = 0.25e-9   // s
 ) (
@@ -32,6 +33,7 @@ module sweptcharge_model #(
     real baseline;
     real cinj;
     real hysteresis;
+    real hold;
     integer seed;
     real time_step;
 
@@ -56,15 +58,32 @@ module sweptcharge_model #(
     real spare = 0.0;
     logic spare_ready = 1'b0;
 
-    // discriminator with the hysteresis of the transistor one
+    // discriminator with the hysteresis and hold-off of the transistor one
+    logic fire = 1'b0;
+    realtime released = 0.0;
+
     initial hit = 1'b0;
 
     always @(out or vth) begin
         if (out > vth)
-            hit = 1'b1;
+            fire = 1'b1;
         else if (out < vth - hysteresis)
-            hit = 1'b0;
+            fire = 1'b0;
     end
+
+    always @(fire) begin
+        if (fire)
+            hit = 1'b1;
+        else
+            released = $realtime;
+    end
+
+    // HIT falls at the first model step after the comparator has stayed low
+    // for the hold time
+    task hold_off();
+        if (hit && !fire && ($realtime - released) * 1e-9 >= hold)
+            hit = 1'b0;
+    endtask
 
     // run-time parameters
 
@@ -199,6 +218,7 @@ module sweptcharge_model #(
             noise_count = 0;
         end
         out = baseline + second + noise;
+        hold_off();
     endtask
 
     initial begin
@@ -210,6 +230,7 @@ module sweptcharge_model #(
         baseline = real_argument("baseline", BASELINE);
         cinj = real_argument("cinj", CINJ);
         hysteresis = real_argument("hysteresis", HYSTERESIS);
+        hold = real_argument("hold", HOLD);
         seed = integer_argument("seed", SEED);
         time_step = real_argument("time_step", TIME_STEP);
 
@@ -220,10 +241,11 @@ module sweptcharge_model #(
         if (enc < 0.0) $fatal(1, "sweptcharge_model: enc %g is negative", enc);
         if (cinj < 0.0) $fatal(1, "sweptcharge_model: cinj %g is negative", cinj);
         if (hysteresis < 0.0) $fatal(1, "sweptcharge_model: hysteresis %g is negative", hysteresis);
+        if (hold < 0.0) $fatal(1, "sweptcharge_model: hold %g is negative", hold);
         if (!(time_step >= 1e-12)) $fatal(1, "sweptcharge_model: time_step %g is under the 1 ps resolution", time_step);
 
-        $display("sweptcharge_model: cf_eff=%.9g rise_tau=%.9g iex=%.9g vt=%.9g enc=%.9g baseline=%.9g cinj=%.9g hysteresis=%.9g seed=%0d time_step=%.9g",
-                 cf_eff, rise_tau, iex, vt, enc, baseline, cinj, hysteresis, seed, time_step);
+        $display("sweptcharge_model: cf_eff=%.9g rise_tau=%.9g iex=%.9g vt=%.9g enc=%.9g baseline=%.9g cinj=%.9g hysteresis=%.9g hold=%.9g seed=%0d time_step=%.9g",
+                 cf_eff, rise_tau, iex, vt, enc, baseline, cinj, hysteresis, hold, seed, time_step);
 
         // each relax call covers half a step, with the charge between them
         reset_keep = $exp(-iex * time_step / (2.0 * cf_eff * vt));

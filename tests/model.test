@@ -232,12 +232,12 @@ namespace eval ::modeltest {
         list [llength $edges] [expr {abs([lindex $edges 0] - [lindex $crossing 0]) < 0.1e-9}]
     } -result {1 1}
 
-    test model-5.2 {HIT falls where OUT returns below VTH less the hysteresis} -body {
+    test model-5.2 {HIT falls a hold time after OUT returns below VTH less the hysteresis} -body {
         set threshold [expr {0.65 + 0.02}]
-        set table [run {rise_tau 7e-9 iex 0.8e-9 hysteresis 5e-3} [list charge 1630 start 50e-9 stop 800e-9 threshold $threshold]]
+        set table [run {rise_tau 7e-9 iex 0.8e-9 hysteresis 5e-3 hold 200e-9} [list charge 1630 start 50e-9 stop 800e-9 threshold $threshold]]
         set edges [fall_edges $table]
         set crossing [measure::crossings [dict get $table time] [dict get $table out] [expr {$threshold - 5e-3}] fall]
-        list [llength [rise_edges $table]] [llength $edges] [expr {abs([lindex $edges 0] - [lindex $crossing 0]) < 0.1e-9}]
+        list [llength [rise_edges $table]] [llength $edges] [expr {abs([lindex $edges 0] - [lindex $crossing 0] - 200e-9) < 0.2e-9}]
     } -result {1 1 1}
 
     test model-5.3 {VTH above the peak gives no HIT} -body {
@@ -249,6 +249,26 @@ namespace eval ::modeltest {
         set table [run {} {start 50e-9 stop 200e-9 threshold 0.6}]
         expr {[tcl::mathfunc::min {*}[dict get $table hit]] == 1}
     } -result 1
+
+    # hold-off
+
+    # The injection lifts OUT 94.9 mV for 100 ns, then the charge lifts it
+    # again 2 ns after start, so OUT stays under VTH for start - 150 ns.
+    proc dip {start} {
+        run {hold 200e-9} [list inject_high 0.47825 inject_low 0.45 inject_rise 50e-9 inject_fall 150e-9 \
+            charge 1630 start $start stop 800e-9 threshold 0.69]
+    }
+
+    test model-5.5 {a dip of 130 ns under a 200 ns hold gives one edge} -body {
+        set table [dip 280e-9]
+        list [llength [rise_edges $table]] [llength [fall_edges $table]]
+    } -result {1 0}
+
+    test model-5.6 {a gap of 300 ns over a 200 ns hold gives two edges} -body {
+        set table [dip 450e-9]
+        set falls [fall_edges $table]
+        list [llength [rise_edges $table]] [llength $falls] [expr {abs([lindex $falls 0] - 350e-9) < 0.2e-9}]
+    } -result {2 1 1}
 
     # noise
 
@@ -318,6 +338,10 @@ namespace eval ::modeltest {
     test parameter-1.5 {a negative reset current fails} -body {
         run {iex -1e-9} {stop 100e-9}
     } -returnCodes error -match glob -result {*iex -1e-09 is negative*}
+
+    test parameter-1.11 {a negative hold time fails} -body {
+        run {hold -1e-9} {stop 100e-9}
+    } -returnCodes error -match glob -result {*hold -1e-09 is negative*}
 
     test parameter-1.6 {a zero rise constant fails} -body {
         run {rise_tau 0} {stop 100e-9}
