@@ -7,9 +7,9 @@ XMTAIL tail VBD VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58
 XMINP ref OUT tail VSS sky130_fd_pr__nfet_01v8 W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * 3.5 um2 pair for about 3 mV rms offset, same as the OUT side
 XMINN first VTH tail VSS sky130_fd_pr__nfet_01v8 W=7 L=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* 0.12 of the pair, gives nVt ln 1.12 (2.8 to 4 mV) of hysteresis while HIT is high
+* 0.12 of the pair, gives nVt ln 1.12 (2.8 to 4 mV) of hysteresis while fire is high
 XMHYS hyst OUT tail VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* minimum switch on the drain side, so HIT edges stay off the tail
+* minimum switch on the drain side, so fire edges stay off the tail
 XMHSW ref fire hyst VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * loads in equal 0.5 um fingers, because pfet current per um grows several times at narrow width
@@ -80,8 +80,8 @@ XMHD7 hbias hbias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.5
 
 * hold-off timer
 * The clear device empties the timer on every comparator decision, and the
-* timer unit then charges it to the output inverter's threshold in 310 to
-* 390 ns. A return of the comparator within that time clears it again, so
+* timer unit then charges it to the output inverter's threshold in 330 to
+* 400 ns. A return of the comparator within that time clears it again, so
 * HIT stays high and makes no second edge.
 XMHT hold hbias VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCLR hold fire VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -1038,3 +1038,140 @@ shared and its two faults mended, the CI run on a fresh clone of 028f02c took
 20 min 4 s, with the same figures except the test mode's thresholds at the
 slow and fast corners, which moved by up to 1.6 mV now that its decks run on
 one thread like the model bench's (whose baselines they now match).
+
+Discriminator hold-off
+----------------------
+
+With 2.8 to 4.0 mV of hysteresis against 3.1 to 3.9 mV rms of noise at OUT,
+HIT chattered while OUT returned slowly through VTH, and the channel model
+with its noise gave 104 HIT edges for 64 injections. HIT now rises with the
+comparator and falls only after the comparator has stayed low for a hold
+time. The comparator itself is unchanged, and its hysteresis switch is
+driven from its own decision (node fire), not from HIT.
+
+The clear device (XMCLR) empties the timer node on every comparator decision,
+and one PMOS unit (XMHT) recharges it. Its current is set by four units of
+the VBD diode's own size in series, which draw a quarter of the diode's
+current, and a 7 to 1 PMOS mirror, about 33 nA in all. The timer node holds
+the smallest MIM capacitor that the generator draws (2 x 2 um). Once the
+output inverter starts to let HIT fall, a weak keeper (XMKEEP) pulls the
+node to VDD, so the end of the hold gives one clean edge. A return of the
+comparator before then clears the node again, HIT stays high and no second
+edge is made. The extra stage delays the rising edge of HIT by 0.1 to 0.5 ns,
+which is the same for every charge, so the walk is unchanged. The bias leg
+adds 0.23 uA (supply bench at tt, 37.4 uA).
+
+The hold time needed follows from the tail of a pulse. Near the baseline
+OUT falls with the small-signal fall constant, 86 to 102 ns (model bench).
+By the Rice formula, with 3.5 mV rms of noise, an rms frequency of 20 MHz,
+a fall constant of 100 ns and VTH 17.3 mV above the baseline, the expected
+number of further up-crossings of VTH from a time T after the mean of OUT
+has crossed it is 3.7e-4 for T = 150 ns and 9e-5 for T = 200 ns (hand
+calculation). The comparator can still fire until OUT is about two sigma
+under VTH, some 50 ns after the mean crossing, so the lower limit of the
+hold time is 250 ns. The upper limit of 550 ns keeps HIT after 1.63 ke-
+(754 ns wide at ss_cold) well inside the 1.2 us period of the test mode at
+20 MHz, and keeps the dead time short.
+
+.. list-table:: Hold time (bench holdoff, discriminator schematic, commit 8b1ebab)
+   :header-rows: 1
+
+   * - Corner
+     - Hold time
+     - In the channel
+   * - tt
+     - 361 ns
+     - 373 to 382 ns
+   * - ss_cold
+     - 390 ns
+     - 404 to 414 ns
+   * - ss_hot
+     - 404 ns
+     - 421 to 432 ns
+   * - ff_hot
+     - 329 ns
+     - 349 to 368 ns
+
+The hold time of the holdoff bench runs from a fast fall of OUT through VTH
+to the falling edge of HIT. The channel figures are read from the HIT and
+OUT records of the count bench (extracted core, schematic discriminator) as
+the time from the last downward crossing of VTH by OUT to the falling edge
+of HIT, over the 32 pulses. They are longer because OUT crosses slowly and
+the comparator releases a hysteresis later. At the ten crossing corners the
+holdoff bench gave 289 ns (ff, 1.62 V, 0 C) to 473 ns (ss, 1.98 V, 70 C),
+with one edge for a 150 ns dip and two for a 1 us gap at every one. The trip
+points, the hysteresis and the discriminator's own walk met their rows at the
+same crossings.
+
+The disc_noise bench drives the discriminator alone with 24 pulses of
+70 mV whose return starts at 0.15 mV/ns and turns exponential (130 ns) near
+the baseline, with VTH 17.3 mV above it, as at ss_cold. Seeded held white
+noise through two 20 MHz poles is added to OUT, and the bench prints its rms
+(3.56 mV) and rms frequency (19.1 MHz), which have rows of their own, so the
+edge rows cannot pass with the noise missing. Every pulse gave exactly one
+HIT edge at tt, ss_cold, ss_hot and ff_hot. The same deck run outside
+signoff on the previous discriminator at tt gave 6 extra edges for 24 pulses.
+
+The hold-off lengthens HIT, and with it the dead time, by the hold time in
+the channel at every charge, about 350 ns at tt and 380 ns at ss_cold. The
+table gives the time over threshold (the width of HIT) and the dead time of
+the datasheet's dead_time bench (extracted core, schematic discriminator,
+commit 8b1ebab). The datasheet's own table predates the hold-off.
+
+.. list-table:: Time over threshold and dead time with the hold-off
+   :header-rows: 1
+
+   * - Charge
+     - Over threshold tt
+     - Dead time tt
+     - Over threshold ss_cold
+     - Dead time ss_cold
+   * - 800 e-
+     - 510 ns
+     - 552 ns
+     - 564 ns
+     - 606 ns
+   * - 1.63 ke-
+     - 688 ns
+     - 724 ns
+     - 754 ns
+     - 791 ns
+   * - 4 ke-
+     - 1.08 us
+     - 1.12 us
+     - 1.20 us
+     - 1.23 us
+   * - 8 ke-
+     - 1.56 us
+     - 1.59 us
+     - 1.83 us
+     - 1.86 us
+   * - 20 ke-
+     - 2.99 us
+     - 3.02 us
+     - 3.45 us
+     - 3.48 us
+   * - 40 ke-
+     - 4.87 us
+     - 4.90 us
+     - 5.34 us
+     - 5.37 us
+
+The model has the hold time as the parameter HOLD (plusarg +hold, 361 ns at
+tt). HIT rises with its comparator and falls at the first model step after
+the comparator has stayed low for the hold time. In the logic bench the
+model with its noise now gives 64 HIT edges for 64 injections.
+
+The first timer bias was a narrow long NMOS stack (W=0.42, four of L=4) on
+VBD. Its width and length put it in other model bins than the W=2 L=2 diode,
+so its current ran from 24.7 nA at ss_cold to 33.6 nA at ff_hot and the hold
+time from 316 to 523 ns over the four corners. The stack is now made of
+units of the diode's own size, whose quarter of the diode current came out
+at 230 to 236 nA at the four corners, and the PMOS mirror divides it by 7.
+
+The trip bench read the release point at HIT, which now falls a hold time
+later, 0.35 mV further down its 1 mV/us ramp, so the hysteresis read 3.73 mV
+at tt instead of 3.38 mV. The release is now read at the comparator's own
+output. The disc_delay bench left about 600 ns from the small pulse's return
+to the large pulse and 450 ns from its last VTH step to the end of the run,
+less than the hold time at the slowest crossings. Both gaps were widened.
