@@ -1071,7 +1071,9 @@ calculation). The comparator can still fire until OUT is about two sigma
 under VTH, some 50 ns after the mean crossing, so the lower limit of the
 hold time is 250 ns. The upper limit of 550 ns keeps HIT after 1.63 ke-
 (754 ns wide at ss_cold) well inside the 1.2 us period of the test mode at
-20 MHz, and keeps the dead time short.
+20 MHz, and keeps the dead time short. The test-mode bench met its four
+rows at tt, ss_cold and ss_hot (not run at ff_hot), with the shortest HIT
+of the charge burst at 563, 621 and 638 ns.
 
 .. list-table:: Hold time (bench holdoff, discriminator schematic, commit 8b1ebab)
    :header-rows: 1
@@ -1111,6 +1113,11 @@ noise through two 20 MHz poles is added to OUT, and the bench prints its rms
 edge rows cannot pass with the noise missing. Every pulse gave exactly one
 HIT edge at tt, ss_cold, ss_hot and ff_hot. The same deck run outside
 signoff on the previous discriminator at tt gave 6 extra edges for 24 pulses.
+With six timer units instead of one (a hold time of 86 ns) it still gave
+none, so 24 pulses catch chatter but do not resolve the margin of the hold
+time, which rests on the calculation above. The bench also passed at ss,
+1.62 V, 0 C with low passives, where the hold time is shortest among the
+slow crossings (298 ns).
 
 The hold-off lengthens HIT, and with it the dead time, by the hold time in
 the channel at every charge, about 350 ns at tt and 380 ns at ss_cold. The
