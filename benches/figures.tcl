@@ -67,7 +67,11 @@ proc installed {name} {
 # case. The exit status misses most failures of a batch run, so any error
 # line in the log voids the run, as does a file that d_cosim could not open,
 # a port count it did not match, or an output the deck did not write.
-proc spice_run {directory deck outputs} {
+# known is a regular expression for messages that the caller decides on
+# itself: each match is cut from its line and returned in one flat list,
+# followed by its subexpressions, and the rest of the line is still read
+# for errors.
+proc spice_run {directory deck outputs {known {}}} {
     foreach output $outputs {
         file delete -force [file join $directory $output]
     }
@@ -85,7 +89,14 @@ proc spice_run {directory deck outputs} {
     if {$status} {
         error "ngspice on $deck failed: $message (see $log)"
     }
+    set matches {}
     foreach line [split $text \n] {
+        if {$known ne ""} {
+            foreach match [regexp -all -inline $known $line] {
+                lappend matches $match
+            }
+            regsub -all $known $line "" line
+        }
         if {[regexp -nocase {error|abort|too small|singular|unable to open|mismatched} $line]} {
             error "ngspice on $deck: $line (see $log)"
         }
@@ -95,6 +106,7 @@ proc spice_run {directory deck outputs} {
             error "ngspice on $deck wrote no $output (see $log)"
         }
     }
+    return $matches
 }
 
 # rest level of OUT before the charge, checked against a dead or railed reset
@@ -648,7 +660,7 @@ proc bench_testmode {directory} {
     set charge [scalars [file join $directory testmode_charge.txt]]
     require $charge {charge_per_volt} testmode_charge.txt
     set schedule [scalars [file join $directory testmode_schedule.txt]]
-    require $schedule {pulses half_period start_charge start_zero level_change inj_lo inj_hi} testmode_schedule.txt
+    require $schedule {pulses half_period start_charge start_zero level_change start_width reset_release inj_lo inj_hi} testmode_schedule.txt
     set readback [scalars [file join $directory testmode_burst.txt]]
     set names {done_charge done_zero}
     foreach burst {charge zero} {
@@ -725,6 +737,32 @@ proc bench_testmode {directory} {
         lappend shifts $shift
     }
 
+    # Where ngspice backed up past a time that the sequencer had reached, an
+    # input edge inside the span would reach the sequencer late. The span must
+    # lie within one maximum step of the burst deck (10 ns), and no input of
+    # the sequencer but the clock, whose events are replayed in order, may
+    # change inside it. The clock's edges are d_source events, which the
+    # sequencer has already taken up to the time that it reached.
+    set reversals [reversals [file join $directory testmode_reversals.txt]]
+    set inputs [list $reset_release $start_charge [expr {$start_charge + $start_width}] \
+        $start_zero [expr {$start_zero + $start_width}]]
+    foreach direction {rise fall} {
+        lappend inputs {*}[measure::crossings $t [dict get $table v(hit)] $half $direction]
+    }
+    set longest 0.0
+    foreach {from to} $reversals {
+        set span [expr {$from - $to}]
+        if {!($span > 0 && $span <= 10e-9)} {
+            error [format "a time reversal of the sequencer from %.10g s to %.10g s is not within one 10 ns step" $from $to]
+        }
+        foreach edge $inputs {
+            if {$edge >= $to && $edge <= $from} {
+                error [format "an input of the sequencer changed at %.10g s, inside its time reversal from %.10g s to %.10g s" $edge $from $to]
+            }
+        }
+        set longest [expr {max($longest, $span)}]
+    }
+
     # A HIT already high when a burst starts gives that burst no edge to count.
     set high_at_start 0
     foreach from [list $start_charge $start_zero] {
@@ -765,6 +803,31 @@ proc bench_testmode {directory} {
     measure::figure reset_drop_mv $drop
     measure::figure gain_mv_per_ke [expr {$gain * 1e6}]
     measure::figure half_period_cycles $half_period
+    measure::figure time_reversals [expr {[llength $reversals] / 2}]
+    measure::figure time_reversal_max_ns [expr {$longest * 1e9}]
+}
+
+# the spans "from to", in seconds, that the sequencer's shim reported
+proc reversals {path} {
+    if {![file readable $path]} {
+        error "$path: missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set spans {}
+    foreach line [split [string trim $text] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
+            || ![string is double -strict [lindex $fields 1]]} {
+            error "$path: unreadable line: $line"
+        }
+        lappend spans {*}$fields
+    }
+    return $spans
 }
 
 # run as a script, not when a test sources the procedures

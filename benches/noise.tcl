@@ -330,8 +330,11 @@ proc noise::density {white flicker frequency} {
 }
 
 # Tones of both sources as lists of {frequency amplitude phase}. The power of
-# a tone is the density times the width of its log bin, and its phase is
-# drawn from the seed. Amplitudes are not drawn, so the spectrum of every
+# a tone is its density integrated over its log bin, and its phase is drawn
+# from the seed. In each bin the series tone lies a quarter of the bin up and
+# the parallel tone three quarters up: at one frequency the two would add
+# with one fixed phase between them, whose cross term no record length
+# averages away. Amplitudes are not drawn, so the spectrum of every
 # record is the fitted one, and a few hundred tones of random phase sum to a
 # Gaussian within the tails that matter here. A lower tone has the same draw
 # whatever the top of the set.
@@ -350,10 +353,11 @@ proc noise::tones {sources seed} {
         set white [dict get $sources ${kind}_white]
         set flicker [dict get $sources ${kind}_flicker]
         set list {}
+        set place [expr {$kind eq "series" ? 0.25 : 0.75}]
         for {set k 0} {$k < $count} {incr k} {
             set low [expr {$tone_from * pow($ratio, $k)}]
-            set frequency [expr {$low * sqrt($ratio)}]
-            set power [expr {[density $white $flicker $frequency] * $low * ($ratio - 1.0)}]
+            set frequency [expr {$low * pow($ratio, $place)}]
+            set power [expr {$white * $low * ($ratio - 1.0) + $flicker * log($ratio)}]
             set phase [expr {2.0 * acos(-1) * rand()}]
             lappend list [list $frequency [expr {sqrt(2.0 * $power)}] $phase]
         }
@@ -374,8 +378,12 @@ proc noise::tone_sum {tones} {
 # The series source is a chain of voltage sources from chan to in, the
 # parallel source a set of current sources out of chan, each of at most
 # tones_per_source tones up to top. The ac test sources stay in for the fit.
+# The sources rise from zero over the first microsecond. Summed at time
+# zero, the tones would put a random 0.3 nA into the operating point, which
+# the leakage loop then takes some 30 us to trim away.
 proc noise::source_text {tones top} {
     variable tones_per_source
+    set ramp 1e-6
     set text ".param noise_on=0\n"
     append text "vseriestest chan series_1 dc 0 ac 0\n"
     append text "iparalleltest chan 0 dc 0 ac 0\n"
@@ -396,9 +404,9 @@ proc noise::source_text {tones top} {
             set index [expr {$group + 1}]
             if {$kind eq "series"} {
                 set next [expr {$index == $groups ? "in" : "series_[expr {$index + 1}]"}]
-                append text "bseries$index series_$index $next v = {noise_on} * ($sum)\n"
+                append text "bseries$index series_$index $next v = {noise_on} * min(time / $ramp, 1) * ($sum)\n"
             } else {
-                append text "bparallel$index chan 0 i = {noise_on} * ($sum)\n"
+                append text "bparallel$index chan 0 i = {noise_on} * min(time / $ramp, 1) * ($sum)\n"
             }
         }
     }
@@ -599,34 +607,134 @@ proc noise::print_sources {sources} {
 
 # the count bench's pulses 2 us apart, which still leaves HIT a microsecond
 # to fall, with the threshold set before the sources are on
-proc noise::count_deck {root header netlist} {
+proc noise::count_deck {root header netlist injections} {
     variable time_step
+    set step [format %.6g $time_step]
+    set held ""
+    set save "v(xdut.out) v(chan) v(hit) i(vleak)"
+    set charge ""
+    set burst ""
+    if {$injections} {
+        set held ".include $root/benches/testmode_held.spice\n"
+        append save " v(held_count)"
+        set charge [injection_charge $root]
+        set burst [injection_burst $step]
+    }
     return "sweptcharge hit count with the channel's noise, 16 x 800 e- then 16 x 1.63 ke-
-[channel_lines $root $header $netlist noise_sources.spice]
+[channel_lines $root $header $netlist noise_sources.spice]$held
 .control
 set leakage = 1e-9
 set count_input = v(chan)
-set count_step = [format %.6g $time_step]
+set count_step = $step
 set count_period = 2e-6
 set count_ref_start = 36e-6
 set count_end = 70e-6
-save v(xdut.out) v(chan) v(hit) i(vleak)
+save $save
 source $root/benches/threshold.ngs
-alterparam noise_on=1
+${charge}alterparam noise_on=1
 source $root/benches/count_run.ngs
-.endc
+${burst}.endc
 .end
 "
 }
 
+# The step between the levels comes from the corner's own charge per volt,
+# measured on a held copy of the core with the sources still off. The level
+# is kept as a variable, since the vector goes with the plot of its run.
+proc noise::injection_charge {root} {
+    return "source $root/benches/testmode_charge.ngs
+if \$charge_failed = 0
+  echo \"charge_per_volt \$charge_per_volt\" > inject_noise_scalars.txt
+end
+let level_high = 0.42 + \$inj_step
+set injection_high = \"\$&level_high\"
+echo \"inj_lo 0.42\" >> inject_noise_scalars.txt
+echo \"inj_hi \$injection_high\" >> inject_noise_scalars.txt
+"
+}
+
+# 64 injections of 1.63 ke- from 2 us, 600 ns high and 600 ns low as in
+# the test mode
+proc noise::injection_burst {step} {
+    return "alterparam qdet=0
+alterparam qdet2=0
+alterparam inj_hi=\$injection_high
+alterparam inj_lo=0.42
+alterparam tinj=2u
+alterparam winj=599.5n
+alterparam pinj=1.2u
+alterparam ninj=64
+reset
+echo \"first_rise 2e-6\" >> inject_noise_scalars.txt
+echo \"period 1.2e-6\" >> inject_noise_scalars.txt
+echo \"high 600e-9\" >> inject_noise_scalars.txt
+echo \"injections 64\" >> inject_noise_scalars.txt
+tran 0.5n 80u 0 $step
+wrdata inject_noise.dat v(hit) v(xdut.out)
+"
+}
+
+# Rising HIT edges in the 600 ns after each INJ_EN edge. An edge after a
+# falling INJ_EN edge is the rebound of the opposite charge.
+proc noise::injection_figures {directory} {
+    set values [scalars [file join $directory inject_noise_scalars.txt]]
+    require $values {charge_per_volt inj_lo inj_hi first_rise period high injections} inject_noise_scalars.txt
+    levels_check [dict get $values charge_per_volt] [dict get $values inj_lo] [dict get $values inj_hi]
+    set count_values [scalars [file join $directory count_scalars.txt]]
+    require $count_values vdd count_scalars.txt
+    set table [measure::read_table [file join $directory inject_noise.dat] {v(hit) v(xdut.out)}]
+    set t [dict get $table time]
+    set rises [pulse_starts [dict get $values first_rise] [dict get $values period] [dict get $values injections]]
+    set falls {}
+    foreach rise $rises {
+        lappend falls [expr {$rise + [dict get $values high]}]
+    }
+    if {[lindex $falls end] + [dict get $values high] > [lindex $t end]} {
+        error "the injection record ends before the window of the last falling edge"
+    }
+    set edges [measure::crossings $t [dict get $table v(hit)] [expr {[dict get $count_values vdd] / 2.0}] rise]
+    set result [measure::hit_windows $edges [concat $rises $falls] [dict get $values high]]
+    set counts [dict get $result counts]
+    set extra [dict get $result false_hits]
+    set rise_hits 0
+    set fall_hits 0
+    set index 0
+    foreach count $counts {
+        if {$count > 0} {
+            if {$index < [llength $rises]} {
+                incr rise_hits
+            } else {
+                incr fall_hits
+            }
+        }
+        if {$count > 1} {
+            incr extra [expr {$count - 1}]
+        }
+        incr index
+    }
+    measure::figure inject_rise_hits $rise_hits
+    measure::figure inject_fall_hits $fall_hits
+    measure::figure inject_extra_edges $extra
+}
+
+# The 64 injections run at ss_cold alone, where the rebound lies closest to
+# the threshold, because a corner of them costs as much as the count.
 proc noise::count {} {
     variable tone_to
     lassign [run_setup] directory root header netlist seed
+    set injections [expr {[environment SIGNOFF_CORNER] eq "ss_cold"}]
     lassign [fit $directory $root $header $netlist] frequencies densities sources
     write_text [file join $directory noise_sources.spice] [source_text [tones $sources $seed] $tone_to]
-    write_text [file join $directory count_noise.spice] [count_deck $root $header $netlist]
-    spice_run $directory count_noise.spice {count_scalars.txt count.dat}
+    write_text [file join $directory count_noise.spice] [count_deck $root $header $netlist $injections]
+    set outputs {count_scalars.txt count.dat}
+    if {$injections} {
+        lappend outputs inject_noise_scalars.txt inject_noise.dat
+    }
+    spice_run $directory count_noise.spice $outputs
     bench_count $directory v(chan)
+    if {$injections} {
+        injection_figures $directory
+    }
     print_sources $sources
 }
 

@@ -285,7 +285,7 @@ $control
 }
 
 proc main {} {
-    global pulses half_period start_charge start_zero level_change
+    global pulses half_period start_charge start_zero level_change start_width reset_release
     set directory [file normalize [environment SIGNOFF_DIR]]
     set header [readable [environment SIGNOFF_HEADER]]
     set netlist [readable [environment SIGNOFF_NETLIST]]
@@ -304,7 +304,7 @@ proc main {} {
     set levels [injection_levels [dict get $charge charge_per_volt]]
 
     set handle [open testmode_schedule.txt w]
-    foreach name {pulses half_period start_charge start_zero level_change} {
+    foreach name {pulses half_period start_charge start_zero level_change start_width reset_release} {
         puts $handle "$name [seconds [set $name]]"
     }
     puts $handle [format "inj_lo %.6f\ninj_hi %.6f" {*}$levels]
@@ -315,7 +315,18 @@ proc main {} {
     write_text $clock [clock_text]
     write_text testmode_burst.spice [burst_deck $root $header $netlist $vvp $clock \
         [dict get $threshold vdd] [dict get $threshold threshold] $levels]
-    spice_run $directory testmode_burst.spice {testmode_burst.txt testmode_record.dat}
+    # The Icarus shim reports a time reversal where ngspice backs up past a
+    # point that the sequencer has already reached. Each one is written out
+    # for bench_testmode, which fails the run if an input of the sequencer
+    # changed inside it.
+    set number {([-+0-9.eE]+)}
+    set reversals [spice_run $directory testmode_burst.spice {testmode_burst.txt testmode_record.dat} \
+        "Error: time reversal \\($number->$number\\) in Icarus Shim VPI!"]
+    set handle [open testmode_reversals.txt w]
+    foreach {message from to} $reversals {
+        puts $handle "$from $to"
+    }
+    close $handle
     bench_testmode $directory
 }
 

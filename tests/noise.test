@@ -203,7 +203,63 @@ namespace eval ::noisetest {
         noise::record [write "time v(xdut.out)\n0 0.6\n1e-9 0.6\n3e-9 0.6\n4e-9 0.6\n"]
     } -returnCodes error -match glob -result {*not evenly spaced*}
 
+    # injection figures
+
+    # a run folder with HIT pulses at the given {rise fall} times, 1.8 V logic
+    proc injection_folder {pulses {end 4.5e-6} {high 0.446634}} {
+        variable scratch
+        set folder ${scratch}_injection
+        file delete -force $folder
+        file mkdir $folder
+        set handle [open [file join $folder inject_noise_scalars.txt] w]
+        puts $handle "charge_per_volt 61200\ninj_lo 0.42\ninj_hi $high"
+        puts $handle "first_rise 2e-6\nperiod 1.2e-6\nhigh 600e-9\ninjections 2"
+        close $handle
+        set handle [open [file join $folder count_scalars.txt] w]
+        puts $handle "vdd 1.8"
+        close $handle
+        set points [list 0.0 0.0]
+        foreach pulse $pulses {
+            lassign $pulse rise fall
+            lappend points [expr {$rise - 1e-10}] 0.0 $rise 1.8 [expr {$fall - 1e-10}] 1.8 $fall 0.0
+        }
+        lappend points $end 0.0
+        set handle [open [file join $folder inject_noise.dat] w]
+        puts $handle "time v(hit) v(xdut.out)"
+        foreach {time level} $points {
+            puts $handle "$time $level 0.65"
+        }
+        close $handle
+        return $folder
+    }
+
+    test injection-counts {rising, falling and extra edges are counted apart} -body {
+        # rise 1 hit, a rebound after fall 1, rise 2 hit twice
+        set folder [injection_folder {{2.02e-6 2.7e-6} {2.9e-6 2.95e-6} {3.22e-6 3.3e-6} {3.4e-6 3.9e-6}}]
+        noise::injection_figures $folder
+    } -output "inject_rise_hits = 2\ninject_fall_hits = 1\ninject_extra_edges = 1\n"
+
+    test injection-outside {an edge in no window counts as extra} -body {
+        set folder [injection_folder {{2.02e-6 2.3e-6} {3.22e-6 3.3e-6} {4.45e-6 4.46e-6}} 4.6e-6]
+        noise::injection_figures $folder
+    } -output "inject_rise_hits = 2\ninject_fall_hits = 0\ninject_extra_edges = 1\n"
+
+    test injection-short-record {a record that ends before the last window fails} -body {
+        noise::injection_figures [injection_folder {{2.02e-6 2.3e-6}} 4.0e-6]
+    } -returnCodes error -match glob -result {*ends before the window*}
+
+    test injection-levels {levels that the charge per volt does not ask for fail} -body {
+        noise::injection_figures [injection_folder {{2.02e-6 2.3e-6}} 4.5e-6 0.45]
+    } -returnCodes error -match glob -result {*INJ_HI*}
+
+    test injection-missing {a missing record fails} -body {
+        set folder [injection_folder {{2.02e-6 2.3e-6}}]
+        file delete [file join $folder inject_noise.dat]
+        noise::injection_figures $folder
+    } -returnCodes error -match glob -result {*cannot read*}
+
     file delete $scratch
+    file delete -force ${scratch}_injection
     cleanupTests
 }
 namespace delete ::noisetest
