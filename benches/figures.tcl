@@ -279,11 +279,20 @@ proc bench_count {directory {input v(in)}} {
         [pulse_starts [dict get $values ref_start] $period $pulses]]
     set pulses [expr {int($pulses)}]
     lassign [pulse_hits $edges $starts 1.5e-6] hits false
+
+    # how far the loop has moved OUT's rest level before each pulse
+    set shift 0.0
+    foreach start $starts {
+        set level [lindex [rest_levels $t [dict get $table v(xdut.out)] [dict get $table $input] $start] 0]
+        set shift [expr {max($shift, abs($level - $base))}]
+    }
+
     measure::figure hits_mip [sum [lrange $hits 0 $pulses-1]]
     measure::figure hits_ref [sum [lrange $hits $pulses end]]
     measure::figure false_hits $false
     measure::figure threshold_v [dict get $values threshold]
     measure::figure baseline_v $base
+    measure::figure rest_shift_mv [expr {$shift * 1000.0}]
     measure::figure leak_na $leak
 }
 

@@ -1417,3 +1417,138 @@ at tt instead of 3.38 mV. The release is now read at the comparator's own
 output. The disc_delay bench left about 600 ns from the small pulse's return
 to the large pulse and 450 ns from its last VTH step to the end of the run,
 less than the hold time at the slowest crossings. Both gaps were widened.
+
+Transient noise
+---------------
+
+ngspice's devices make no noise in transient, so the noise_match and
+count_noise benches put the channel's noise into two equivalent sources at
+its input: a series voltage source between the detector and IN and a
+parallel current source at IN. At each corner the bench runs the channel's
+own .noise from 1 kHz to 1 GHz (50 points a decade), together with the .ac
+transfer of a test source in each place, and fits white and 1/f parts of
+both sources to the output density from 20 kHz to 100 MHz by non-negative
+least squares, weighted by the density. The fitted output density stays
+within 12 to 16% of .noise at every point of the band, and at tt its power
+lies within 1% of that of .noise from 1 to 3, 3 to 10, 10 to 30 and 30 to
+100 MHz (worked from the bench's own files).
+
+Each source is a sum of sinusoids, 50 a decade from 10 kHz to 100 MHz, each
+carrying its source's density integrated over its bin, with phases drawn
+from the seed that signoff sets for the run. The amplitudes are not drawn,
+so every record has the fitted spectrum, and a few hundred tones of random
+phase sum to a Gaussian within the tails that count here.
+
+Attempts
+~~~~~~~~
+
+The first sources were trrandom draws. ngspice puts a breakpoint at every
+draw, and the channel then took about 20 solver points a draw, about an hour
+a corner for the count bench. Two trrandom sources whose draws fell on the
+same time also stopped the run with a timestep too small.
+
+The first sums of tones started at full amplitude. At time zero their sum put
+a random current of about 0.3 nA into the operating point, which the leakage
+loop then took some 30 us to trim away. noise_match read 8 to 20% too much
+noise at ss_cold, ss_hot and ff_hot, and count_noise missed or added hits
+in its first 36 us. The sources now rise from zero over the first
+microsecond.
+
+The series and parallel tones first lay at the same frequencies. At each
+frequency the two then add with one fixed phase between them, and that cross
+term never averages away. With seed 1 noise_match read 5.3% too much rms
+and a 7.4% low rms frequency at tt, and the same at the other corners,
+because every corner draws the same phases. In each bin the series tone now
+lies a quarter of the bin up and the parallel tone three quarters up.
+
+What remains is a rms frequency 3 to 4% low. The band from 30 to 100 MHz
+reads 7% low at the 1 ns largest step and 3% low at 0.5 ns (noise_match's
+upper record at tt, run outside signoff), which points to the integration
+step. The step was kept at 1 ns, which count_noise uses as well.
+
+.. list-table:: Transient noise against .noise, seed 1 (noise_match, extracted core, schematic discriminator)
+   :header-rows: 1
+
+   * - Corner
+     - rms
+     - Below 1 MHz
+     - Above 1 MHz
+     - rms frequency
+   * - tt
+     - 3.730 mV against 3.731 mV
+     - 1.204 against 1.175 mV
+     - 3.530 against 3.541 mV
+     - 14.24 against 14.78 MHz
+   * - ss_cold
+     - 3.187 against 3.193 mV
+     - 1.123 against 1.095 mV
+     - 2.982 against 2.999 mV
+     - 14.30 against 14.88 MHz
+   * - ss_hot
+     - 3.759 against 3.757 mV
+     - 1.346 against 1.313 mV
+     - 3.509 against 3.521 mV
+     - 13.09 against 13.54 MHz
+   * - ff_hot
+     - 3.966 against 3.962 mV
+     - 1.319 against 1.289 mV
+     - 3.740 against 3.747 mV
+     - 13.96 against 14.47 MHz
+
+The band runs from 50 kHz to 100 MHz. The lower band comes from a record of
+164 us at a largest step of 10 ns with the tones up to 10 MHz, the upper
+band from 16.4 us at 1 ns with every tone, each estimated by Welch's method
+with Hann windows. At tt the same bench with seeds 2 and 3 (run outside
+signoff, with the header's seed changed) gave errors of 2.6 and 0.8% in rms,
+1.5 and 1.0% below 1 MHz, 2.8 and 0.8% above, and 1.1 and 2.9% in rms
+frequency.
+
+Counting with noise
+~~~~~~~~~~~~~~~~~~~
+
+count_noise runs the count bench's 16 x 800 e- and 16 x 1.63 ke- with these
+sources, at the corner's nominal threshold and 1 nA of leakage. The pulses
+come 2 us apart from 4 us, the second group from 36 us, and the record runs
+to 70 us. At ss_cold the bench then runs 64 injections of 1.63 ke- with the
+same sources, 600 ns high and 600 ns low as in the test mode, with the step
+between the levels taken from the corner's own charge per volt, and prints
+the hits after the rising and the falling edges of INJ_EN.
+
+At commit f0f80b9 the bench gave 16, 16 and no false hit at all four
+corners, and at ss_cold 64 hits on the 64 rising edges, none on the falling
+edges and no extra edge (``signoff sim signoff/sweptcharge.toml count_noise
+--corner tt,ss_cold,ss_hot,ff_hot``, extracted core, schematic
+discriminator). The first run of the injections stopped, because the level
+of INJ_HI was kept as a vector, which ngspice drops with the plot of the run
+that made it. It is now kept as a variable.
+
+The review of the noise benches estimated that at a 2 us spacing the loop
+moves the baseline by up to about 480 e- of effective charge by the
+sixteenth pulse (N5). The count benches now print the largest shift of OUT's
+rest level, averaged over 190 ns before each pulse, from the level before
+the first. Read by the figure script from the count_noise records above,
+it is 4.5 to 5.5 mV with noise at 2 us (about 100 e-), and from a run of
+the noiseless count bench at its 3 us spacing on the same commit, 3.4 to
+4.0 mV (about 70 e-). The estimate was about five times too high.
+
+Time reversals in the test-mode bench
+-------------------------------------
+
+After the discriminator gained its hold-off, every corner of the test-mode
+bench stopped on a line of the Icarus shim, "time reversal (2.725e-06 ->
+2.721396348e-06)", which the bench's runner takes as an error. The
+simulation itself had run to its end and read 64 and 0. The shim prints the
+line when ngspice backs up past a time that the sequencer has already
+reached, here at the clock edges on which INJ_EN switches, where the analog
+step that took the new INJ_EN level was cut back. The sequencer cannot go
+back, so an input that changed inside the backed-up span would reach it up
+to that span late. Clock edges are not at risk, because the sequencer took
+them before it reached the later time.
+
+The runner now returns these lines to the bench instead of failing, and
+the bench fails the run if a span is longer than the deck's 10 ns largest
+step or if HIT, the start or the reset release changes inside one. At
+commit f0f80b9 the bench met its rows at all four corners with 27, 25, 26
+and 68 reversals at tt, ss_cold, ss_hot and ff_hot, the longest 8.0 ns, and
+no input edge inside any of them (``signoff sim signoff/sweptcharge.toml
+testmode``, extracted core, schematic discriminator, sequencer RTL).

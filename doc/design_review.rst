@@ -6,9 +6,11 @@ design work by concrete cases worked by hand, and a second review of the same
 document added five more cases. The first channel was then reviewed from its
 netlists and runs, the plan's reset change was reviewed by hand, and the reset
 as built (the leakage loop with its reference offset and preset) was reviewed
-by hand from the specification and a description of the change. Each finding
-is listed with the failing case, its severity, the fix and the test or run
-that covers it. Findings whose covering test does not exist yet say so.
+by hand from the specification and a description of the change. The
+channel as built, the plan beyond the specification, and the hold-off with
+the transient-noise benches were reviewed after that. Each finding is listed
+with the failing case, its severity, the fix and the test or run that covers
+it. Findings whose covering test does not exist yet say so.
 
 First review
 ------------
@@ -446,3 +448,267 @@ a pulse that already clears the threshold; the 200 us wait brings the
 baseline within about 7 e- of its settled value; the levels agree with the
 charge per volt; and a start near a clock edge, a start while busy, hits
 before start and the reset release behave as specified.
+
+Review of the channel as built
+------------------------------
+
+The channel that first met every row of the specification was read from its
+netlists, layout script, benches and documents, and its figure scripts were
+checked for whether each figure comes from its own simulation. CI was rerun
+on a clean clone, and Rice frequencies were computed from that run's .noise
+densities. Each finding below names the test or run that now covers it, or
+says that none does yet and which later work it belongs to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Noise hits. The threshold spreads by 136 to 159 e- (sigma) against
+       a 400 e- threshold and 71 to 77 e- of noise, and OUT's Rice frequency
+       is 20 to 22.5 MHz. A channel one sigma low fires on noise at 20 to
+       120 kHz, two sigma low all the time, and the zero-charge screen fails
+       about a fifth of good channels.
+     - High.
+     - Less dispersion and noise, without a trim.
+     - Not covered yet. It belongs to the threshold work. The nominal
+       channel's noise hits at its nominal threshold are counted by
+       count_noise (no false hit in 70 us at every corner).
+   * - D2
+     - Chatter. 2.8 to 4.0 mV of hysteresis against 3.1 to 3.9 mV rms of
+       noise at OUT, and the channel model with its noise gave 104 HIT edges
+       for 64 injections. No transistor bench carried noise in transient.
+     - High.
+     - A hold-off after each HIT (Design notes, Discriminator hold-off).
+     - Rows count_mip_noise, count_ref_noise and false_hits_noise of the
+       count_noise bench, with sources matched to .noise by the rows of the
+       noise_match bench, rows hold_time, hold_dip and hold_gap, and rows
+       noise_hits and noise_extra_edges of disc_noise, at every corner.
+   * - D3
+     - Temperature. OUT's baseline is RG, a gate-source voltage that moves
+       by -0.63 mV/K (13.6 e- per kelvin at a fixed VTH). Every bench sets VTH
+       per corner, so no run sees it.
+     - Medium.
+     - A baseline that holds over temperature or a reference that VTH
+       follows.
+     - Not covered yet. It belongs to the threshold work.
+   * - D4
+     - Rate. The loop holds the mean of OUT, so 8 ke- at 100 kHz loses
+       635 e- of baseline and 1.63 ke- at 1 MHz 257 e- (datasheet records).
+     - Medium.
+     - A loop that senses only the baseline.
+     - Not covered yet. It belongs to the rate work.
+   * - D5
+     - Injection rebound. At ss_cold the falling edge of INJ_EN brings OUT
+       15.1 mV up against a 17.3 mV threshold, so with 6.9 mV of threshold
+       sigma about a third of channels count the falling edge.
+     - Medium.
+     - Less rebound, or HIT blanked after INJ_EN falls.
+     - Not covered yet. It belongs to the rate work (B1). The count_noise
+       bench prints the hits of 64 falling edges with noise at ss_cold on
+       the nominal channel (0 of 64), without a row.
+   * - D6
+     - Supplies. The input device, the RG replica, the HIT inverter and the
+       injection inverters share VDD and VSS, and the benches feed ideal
+       supplies.
+     - High once channels share pins.
+     - Separate analog and switching supplies, benches with a package model.
+     - Not covered yet. It belongs to the array.
+   * - D7
+     - Start-up against leakage. The loop filter slews at about 1 mV/us,
+       so at 3 nA counting starts after 25 to 43 us.
+     - Medium.
+     - The slew boost.
+     - Not covered yet. It belongs to the rate work. The locked rows
+       startup_count and startup_false cover start-up at the nominal
+       leakage.
+   * - D8
+     - Gain at fs, 1.62 V, 0 C is 40.6 mV/ke- against 40, held up by the
+       load's headroom, and no run combined a crossing with mismatch.
+     - Medium.
+     - About 50 mV more headroom.
+     - The mismatch bench was run once at that crossing with 30 samples
+       (Design notes, Mismatch at fs, 1.62 V, 0 C). Six samples fall under
+       40 mV/ke- (worst 39.28). The headroom was not changed, and the item
+       stands on the pending list.
+   * - V1
+     - The zero-charge mismatch row counted rising HIT edges only, so a
+       sample with HIT high from the start read 0 and passed.
+     - High.
+     - HIT must be low before the injection, or the sample fails.
+     - Figure tests mismatch-3.6 to mismatch-3.8, and row
+       hit_release_mismatch for a HIT that never falls (mismatch-5.1 to
+       mismatch-5.7).
+   * - V2
+     - The test-mode bench ran a sequencer image made only by ``make rtl``.
+     - Medium.
+     - The bench compiles rtl/test_sequencer.sv into its run folder.
+     - Tests image-1.1 to image-1.4 of the test-mode bench.
+   * - V3
+     - The leakage-loop settling figure read the upper band edge only.
+     - Low.
+     - Both band edges.
+     - Figure tests leak_step-1.2 and leak_step-1.3, on the undershoot
+       record in tests/cases.
+   * - V4
+     - The test mode's HIT-edge rows counted on a record resampled to 5 ns,
+       and nothing checked HIT at the start of a burst.
+     - Low.
+     - Count on the solver's own points and check HIT low at each start.
+     - Figure tests testmode-1.5 to testmode-1.9, and row
+       test_hit_low_at_start.
+   * - V5
+     - injection_zero held IN on the schematic injection block, so its net
+       charge was zero by construction.
+     - Low.
+     - Run it on the extracted core.
+     - Rows injection_zero and injection_glitch now run on the extracted
+       core. injection_zero is met. injection_glitch is not (Design notes,
+       Bench repairs and run time) and stands on the pending list.
+   * - V6
+     - The mismatch bench accepted a run whose draws were all zero.
+     - Low.
+     - Fail a run with no draw.
+     - Figure tests mismatch-4.3 and mismatch-4.7.
+   * - V7
+     - The README's table named the command but not the run or commit.
+     - Low.
+     - Name the run of every figure.
+     - None needed. The README and the datasheet name the commit and
+       command of each table.
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The plan for the work beyond the specification was reviewed by hand, from
+the specification, the plan and the built channel's documents, by one
+reviewer who had no part in it. Each fault was fixed in the plan. None of
+the work it covers is built yet, so no test covers these findings yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - B1
+     - Rebound with noise. At ss_cold the falling edge peaks 2.2 mV under
+       the threshold with 3.2 mV rms of noise, so about a quarter of falling
+       edges fire, and a noiseless target would pass a 13 mV rebound.
+     - High for s-curve scans.
+     - A noise margin: the rebound peak at most VTH less 3.1 sigma of
+       noise less 3 sigma of threshold.
+     - Not covered yet, rate work. count_noise prints the falling-edge hits
+       at ss_cold (0 of 64 on the nominal channel), without a row.
+   * - B2
+     - A loop seven times weaker on the positive side cannot tell an 8 ke-
+       pulse from saturation, and a boost on OUT's level fires on large
+       pulses.
+     - High.
+     - Full strength or boost only after OUT has stayed high longer than the
+       longest real time over threshold.
+     - Not covered yet, rate work.
+   * - B3
+     - Entering the high-rate mode triples the reset device's rest reverse
+       current, so the baseline jumps for 120 to 150 us.
+     - Medium.
+     - A matching leg switched into the leakage source with the mode.
+     - Not covered yet, rate work.
+   * - B4
+     - A temperature-flat baseline moves the reset device's rest drop by
+       about 33 mV over 0 to 70 C.
+     - Medium.
+     - The baseline stays on RG, and temperature is taken out in the
+       threshold path.
+     - Not covered yet, threshold work.
+   * - B5
+     - At 40 ke- IN falls about 25 mV, and 10 fF of electrode coupling
+       carries up to 1.7 ke- into a neighbour.
+     - Medium.
+     - A crosstalk row at 8 ke-, the charge at which a neighbour first fires
+       recorded, and a clamp from OUT to IN as the way to raise it.
+     - Not covered yet, array.
+
+Review of the hold-off and the noise benches
+--------------------------------------------
+
+The discriminator with its hold-off and the transient-noise benches were
+reviewed by hand by one reviewer who had no part in them, from the
+specification and a description of the change. Eight findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The hold time rests on one PMOS unit and a 4-stack of small devices,
+       which gives about 9% rms of mismatch, and no run crosses the MIM
+       timer capacitor against the transistors.
+     - Medium.
+     - Larger mirror units (W=1, L=8) if the spread matters.
+     - Partly. The holdoff bench ran at the ten crossing corners, two of
+       which move the passives against the transistors (289 to 473 ns,
+       Design notes, Discriminator hold-off). The hold time is not in the
+       mismatch bench.
+   * - N2
+     - The noise benches add CPU time to CI.
+     - CI time.
+     - Measure and record the time.
+     - Design notes, Transient noise, and the CPU time printed by .ci/run.
+   * - N3
+     - The count with noise could use other tones or a coarser step than
+       the bench that matches them to .noise.
+     - Low.
+     - One tone set and one step.
+     - Both benches take their tones from the same procedure and seed and
+       run at a largest step of 1 ns.
+   * - N4
+     - The fit and the reference are both taken from the same .noise, so an
+       error in the .noise deck would pass both.
+     - Low.
+     - Unit tests of the fit, and the independent ENC row.
+     - Tests fit-recovers, fit-no-negative, tones-power and tones-apart of
+       the noise bench. Row noise reads the same .noise through its own
+       deck.
+   * - N5
+     - At a 2 us spacing the loop moves the baseline by up to about 480 e-
+       of effective charge by the sixteenth pulse (estimate).
+     - Medium.
+     - Print the baseline shift.
+     - Not covered yet. count_noise prints no baseline shift. The count
+       still meets 16 of 16 at 800 e-.
+   * - N6
+     - A 40 MHz test clock with a half period of 12 cycles gives a 600 ns
+       period, which HIT at 1.63 ke- overlaps.
+     - Medium.
+     - The half period must be at least the HIT width.
+     - The datasheet, Test mode, states the rule. The bench runs at 20 MHz.
+   * - N7
+     - The model holds one hold time, that of tt.
+     - Low.
+     - A hold time per corner.
+     - Not covered.
+   * - N8
+     - The hold inverter conducts while its input ramps, about 2 to 4 uA on
+       average in test mode (estimate).
+     - Low.
+     - A current-starved or Schmitt inverter if the supply row tightens.
+     - Not covered. The supply row is met at tt (37.42 uA) in the idle
+       channel only.
+
+Checked and found sound by the reviewer: the hold time's arithmetic, the
+supply, headroom at the timer, the clear against the keeper, start-up, the
+walk, the Rice estimate, the test mode at 20 MHz and the two-pulse row.

@@ -166,6 +166,17 @@ namespace eval ::noisetest {
         list [near $series [expr {1e-16 * (100e6 - 10e3)}] 1e-9] [near $parallel [expr {1e-24 * log(1e4)}] 1e-3]
     } -result {1 1}
 
+    test tones-apart {no series tone shares a frequency with a parallel tone} -body {
+        set tones [noise::tones {series_white 1e-16 series_flicker 0 parallel_white 1e-27 parallel_flicker 0} 1]
+        set closest 1.0
+        foreach series [dict get $tones series] parallel [dict get $tones parallel] {
+            set ratio [expr {[lindex $parallel 0] / [lindex $series 0]}]
+            set closest [expr {min($closest, abs(log($ratio)))}]
+        }
+        list [llength [dict get $tones series]] [llength [dict get $tones parallel]] \
+            [near $closest [expr {0.5 * log(10.0) / 50}] 1e-6]
+    } -result {200 200 1}
+
     test tones-seed {the same seed gives the same phases, another seed others} -body {
         set sources {series_white 1e-16 series_flicker 0 parallel_white 1e-27 parallel_flicker 0}
         set first [noise::tones $sources 1]

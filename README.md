@@ -4,7 +4,7 @@ sweptcharge is a low-noise charge-sensitive readout channel for a SKY130 pixel
 sensor chip. Charge from the detector electrode is integrated on about 2 fF of
 device capacitance by a cascoded NMOS amplifier with a source follower inside
 its loop and a weak-inversion NMOS reset, and a continuous-time discriminator
-turns every pulse above threshold into a hit. A production test mode steps a
+with a hold-off turns every pulse above threshold into exactly one hit. A production test mode steps a
 known charge into the input through a MIM capacitor, and a test sequencer
 counts the hits of a burst, so that gain and threshold can be screened on
 every die. The reference manual is the datasheet, doc/datasheet.rst.
@@ -46,7 +46,7 @@ its working current.
 | Port | Cell | Direction | Meaning |
 |---|---|---|---|
 | IN | sweptcharge, csa_core | inout | detector electrode, at the input device's VGS (0.62 to 0.70 V) |
-| HIT | sweptcharge | out | high while OUT is above VTH, full CMOS level |
+| HIT | sweptcharge | out | rises as OUT crosses VTH and falls a hold time (330 to 400 ns) after OUT has fallen back under VTH, full CMOS level |
 | VTH | sweptcharge | in | threshold voltage from the tester |
 | INJ_EN | sweptcharge, csa_core | in | a rising edge injects Cinj x (INJ_HI - INJ_LO) of electrons, the falling edge the opposite charge |
 | INJ_HI, INJ_LO | sweptcharge, csa_core | in | injection levels from the tester, 0.3 to 1.2 V, INJ_LO never above INJ_HI by a diode drop |
