@@ -82,7 +82,7 @@ set devices {
 # name   w   l   top  bottom
 set capacitors {
     XCL    16  16  VL   VPRE
-    XCBOT  8   8   BOT  VSS
+    XCBOT  10  10  BOT  VSS
     XCINJ  2   2   IN   BOT
 }
 
@@ -586,6 +586,12 @@ option XMCAS layer_odd metal3
 # its stripes couples IN to FB and adds to the feedback capacitance.
 option XMIN gates -1
 option XMCF gates {}
+# The injection switches lose their unused strap, which lies under the
+# bottom plate's drop.
+option XMHP gates -1
+option XMLP gates -1
+option XMHN gates 1
+option XMLN gates 1
 foreach name {XMLOAD_a XMLOAD_b XCC XMSF_a XMSF_b XMSF_c XMSF_d XMSF_e XMSF_f} {
     option $name gates 1
 }
@@ -670,20 +676,23 @@ drop FB   XMSENSE gate C0A.4 2
 drop TAIL XMREFIN even C0A.7
 drop MIRROR XMREFIN odd C0A.6
 drop RG   XMREFIN gate C0A.8 2
+# The injection logic puts each inverter's input and output at opposite ends
+# of C0A, so that their drops are short beside each other, and keeps EN and
+# ENB apart. Its bottom plate runs in CAB, where no enable line goes.
 drop VSS  XMI0N   body C0A.0
-drop ENX  XMI0N   odd  C0A.9
-drop INJ_EN XMI0N gate C0A.12 0
-drop EN   XMSN    odd  C0A.10
-drop ENX  XMSN    gate C0A.9 0
-drop ENX  XMTN    even C0A.9
+drop ENX  XMI0N   odd  C0A.2
+drop INJ_EN XMI0N gate C0A.15 0
+drop EN   XMSN    odd  C0A.14
+drop ENX  XMSN    gate C0A.2 0
+drop ENX  XMTN    even C0A.2
 drop ENB  XMTN    odd  M0.1
 drop VDD  XMTN    gate C0A.1 1
-drop INJ_LO XMHN  body C0A.14
-drop INJ_HI XMHN  even C0A.13
+drop INJ_LO XMHN  body C0A.13
+drop INJ_HI XMHN  even C0A.3
 drop BOT  XMHN    odd  M0.0
-drop ENB  XMHN    gatedown M0.1 0
+drop ENB  XMHN    gate C0A.11 1
 drop BOT  XMLN    odd  M0.0
-drop EN   XMLN    gate C0A.10 0
+drop EN   XMLN    gate C0A.14 0
 dnw_tie VDD [lindex $dnw_islands 0] [expr {[lindex [lindex $dnw_islands 0] 0] + 1.0}] C0A.1
 
 drop VDD  XMSRC   body C0A.1
@@ -696,19 +705,19 @@ drop MIRROR XMMIRD gatedown C0A.6 1
 drop VL   XMMIRO  odd  C0A.5
 drop MIRROR XMMIRO gatedown C0A.6 0.5
 drop VDD  XMI0P   body C0A.1
-drop ENX  XMI0P   odd  C0A.9
-drop INJ_EN XMI0P gatedown C0A.12 0
-drop EN   XMSP    odd  C0A.10
-drop ENX  XMSP    gatedown C0A.9 0
-drop ENX  XMTP    even C0A.9
+drop ENX  XMI0P   odd  C0A.2
+drop INJ_EN XMI0P gatedown C0A.15 0
+drop EN   XMSP    odd  C0A.14
+drop ENX  XMSP    gatedown C0A.2 0
+drop ENX  XMTP    even C0A.2
 drop ENB  XMTP    odd  C0A.11
 drop VSS  XMTP    gate CAB.1 0
-drop INJ_HI XMHP  body C0A.13
-drop BOT  XMHP    odd  C0A.15
-drop EN   XMHP    gatedown C0A.10 0
-drop INJ_LO XMLP  even C0A.14
-drop BOT  XMLP    odd  C0A.15
-drop ENB  XMLP    gate CAB.2 0
+drop INJ_HI XMHP  body C0A.3
+drop BOT  XMHP    odd  CAB.2
+drop EN   XMHP    gatedown C0A.14 0
+drop INJ_LO XMLP  even C0A.13
+drop BOT  XMLP    odd  CAB.2
+drop ENB  XMLP    gatedown C0A.11 1
 
 plate VL   XCL   top    C0A.5
 plate VPRE XCL   bottom C0A.3
@@ -725,10 +734,15 @@ via3 IN $in_end $yin
 track_extend CAB.0 IN $in_end
 rect metal4 IN [expr {$in_end - 0.17}] [expr {$yin - 0.17}] [expr {[dict get $c x] - 0.9}] [expr {$yin + 0.17}]
 set xbot [expr {[dict get $c x] + [dict get $c w] / 2.0 + 0.67}]
-set ybot [expr {[dict get $c y] - [dict get $c l] / 2.0}]
-rect metal4 BOT [expr {$xbot - 0.24}] $ybot [expr {$xbot + 0.24}] [track_y C0A.15]
-via3 BOT $xbot [track_y C0A.15]
-track_extend C0A.15 BOT $xbot
+
+# bottom plate to its track
+# The via is set off to the right to keep the track's metal3 clear of the
+# mim.
+set xtrack [expr {$xbot + 1.6}]
+set ytrack [track_y CAB.2]
+rect metal4 BOT [expr {$xbot - 0.24}] [expr {$ytrack - 0.17}] [expr {$xtrack + 0.17}] [expr {$ytrack + 0.17}]
+via3 BOT $xtrack $ytrack
+track_extend CAB.2 BOT $xtrack
 
 # input row
 drop VSS  XMRI    body CBC.0
@@ -847,17 +861,17 @@ spine VFB  -4.0 CBC.6 CEF.4
 spine VBP  10.0 CDE.1 CFG.1
 spine IBIAS -5.0 CCD.1 CEF.0
 spine VCAS [expr {[dict get $device(DP_2) x] + [dict get $device(DP_2) rx] + 1.0}] CCD.2 CDE.6 CFG.3
-spine ENB  [expr {[dict get $device(XMTP) x] + 1.5}] M0.1 C0A.11 CAB.2
+spine ENB  [expr {[dict get $device(XMTP) x] + 1.5}] M0.1 C0A.11
 spine VSS  [expr {[dict get $device(XMTP) x] - 1.5}] C0A.0 CAB.1
-spine BOT  [expr {[dict get $device(XMHN) x] + 2.5}] M0.0 C0A.15
+spine BOT  [expr {[dict get $device(XMHN) x] + 4.6}] M0.0 CAB.2
 
 draw_tracks
 
 # ports
 set index 1
 foreach net $ports {
-    set track [dict get {IN CAB.0 OUT CCD.3 FB CBC.2 VBD CDE.3 INJ_EN C0A.12 INJ_HI C0A.13
-                         INJ_LO C0A.14 IBIAS CEF.0 VDD C0A.1 VSS C0A.0} $net]
+    set track [dict get {IN CAB.0 OUT CCD.3 FB CBC.2 VBD CDE.3 INJ_EN C0A.15 INJ_HI C0A.3
+                         INJ_LO C0A.13 IBIAS CEF.0 VDD C0A.1 VSS C0A.0} $net]
     port_label $net $track $index
     incr index
 }
