@@ -36,9 +36,9 @@ XMLP bot enb INJ_LO INJ_HI sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.
 XCINJ IN bot sky130_fd_pr__cap_mim_m3_1 W=2 L=2
 
 * bottom-plate reservoir
-* About 206 fF, so the switches' channel charge and the enable lines' coupling move the bottom
-* plate, and IN, about twenty times less. The cost is a settling time constant of about 20 ns
+* About 295 fF, so the switches' channel charge and the enable lines' coupling move the bottom
+* plate, and IN, about thirty times less. The cost is a settling time constant of about 28 ns
 * at ss, 0 C and levels near 0.85 V.
-XCBOT bot VSS sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+XCBOT bot VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
 .ends injection

@@ -670,7 +670,9 @@ fell. The mirror units are now L=3. That corner gives 40.6 mV/ke- and ss_cold
 
 The same run gave a zero-charge injection glitch of 208.7 e- at sf, 1.98 V,
 70 C, over the project's 200 e-. The bottom-plate reservoir grew from
-7 um x 7 um to 8 um x 8 um and the glitch there is 167 e-.
+7 um x 7 um to 8 um x 8 um and the glitch there is 167 e- (on the schematic
+injection block, which that bench then used). The reservoir is now
+10 um x 10 um (Injection glitch on the drawn core).
 
 Crossings
 ---------
@@ -1119,8 +1121,8 @@ with the falling one (down to 344 e-), and the net charge cancels within
 the mismatch bench OUT moves by less than 1 mV at tt and no sample gives a
 hit. The fix belongs in the layout of the injection block, with the bottom
 plate's wire shielded from the enable lines or kept at equal distance from
-EN and ENB so that their edges cancel. The layout was not changed here, so
-``injection_glitch`` fails at every corner.
+EN and ENB so that their edges cancel. How it was mended follows in
+Injection glitch on the drawn core.
 
 ``make channel``, the first command of the README, needs the drawn core and
 stopped at once on a fresh clone. It now draws the core first. ``.ci/run``
@@ -1552,3 +1554,70 @@ commit f0f80b9 the bench met its rows at all four corners with 27, 25, 26
 and 68 reversals at tt, ss_cold, ss_hot and ff_hot, the longest 8.0 ns, and
 no input edge inside any of them (``signoff sim signoff/sweptcharge.toml
 testmode``, extracted core, schematic discriminator, sequencer RTL).
+
+Injection glitch on the drawn core
+----------------------------------
+
+Once injection_zero and injection_glitch ran on the extracted core, the
+glitch read 471 e- at tt against the project's 200 e-. Four attempts, each
+run with ``signoff sim signoff/sweptcharge.toml inject_charge`` on the
+extracted core. Coupling is given to BOT, the bottom plate of the injection
+capacitor, from ``signoff extract``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Glitch
+     - INJ_EN, EN, ENB, ENX to BOT
+   * - Before
+     - Layout as first drawn
+     - 471 e- at tt
+     - 0.28, 0.62, 1.32, 0.15 fF
+   * - 1
+     - BOT leaves its long track beside the enable drops and runs above the
+       switch row, where no enable line goes, and ENB no longer runs beside
+       it on metal 1
+     - 222 e- at tt (209 e- with the spine 1.5 um further out)
+     - 0.003, 0.29, 0.33, 0.002 fF
+   * - 2
+     - The enable tracks reordered, so that each inverter's input and output
+       and EN and ENB no longer run side by side
+     - 193 e- at tt (239 e- with INJ_LO and INJ_EN swapped)
+     - 0.11, 0.30, 0.25, 0.002 fF
+   * - 3
+     - Attempt 2 and the bottom-plate reservoir from 8 x 8 um to 10 x 10 um
+       (about 206 fF)
+     - 133, 130, 115 and 151 e- at tt, ss_cold, ss_hot and ff_hot, and
+       200.06 e- at sf, 1.98 V, 70 C
+     - 0.11, 0.29, 0.24, 0.002 fF
+   * - 4
+     - The reservoir 12 x 12 um (about 295 fF)
+     - 96, 94, 83 and 110 e- at tt, ss_cold, ss_hot and ff_hot, 67 to
+       146 e- at the ten crossings
+     - as attempt 3
+
+Routing alone was not enough. With every coupling from the enable lines to
+BOT removed from the netlist of attempt 1, the glitch was still 154 e-, and
+with the enable nets' own wiring removed as well, 88 e-. Most of what
+remains is timing: the pass gate moves ENB before the inverter moves EN, and
+the wiring on ENX widens that gap. The result of attempt 2 depends on a
+small coupling from INJ_EN that partly cancels the early ENB edge, which
+follows the edge rate of the pin, so the larger reservoir was added rather
+than relying on it. After attempt 3 the crossing corners (``signoff sim
+signoff/crossings/sweptcharge_crossings.toml inject_charge``) gave 93 to
+179 e-, and 200.06 e- at sf, 1.98 V, 70 C, just over the row. The reservoir
+went to 12 x 12 um, which still fits the height of the filter capacitor's
+row, and the glitch at tt is now 96 e- against 115 e- on the first
+schematic block.
+
+The larger reservoir slows the injection step near 0.85 V, where the
+switches are weakest. The 1.63 ke- step settles to 99% in 11.9 ns at tt
+(5.7 ns with the 8 x 8 um reservoir) and in 129 ns at ss_cold. The test mode
+uses levels near 0.42 V, where the step is far faster, and its 300 ns half
+period covers both. The injected charge per volt at tt moved from 9.81 to
+9.83 fF. With the 10 x 10 um reservoir the gain (52.9 mV/ke-), the noise
+(70.9 e-) and the test-mode counts (64 and 0) at tt did not change (commit
+7bf6ea2). The core's area is unchanged, and ``signoff run
+signoff/csa_core.toml`` passed with each reservoir.

@@ -568,8 +568,9 @@ says that none does yet and which later work it belongs to.
      - Low.
      - Run it on the extracted core.
      - Rows injection_zero and injection_glitch now run on the extracted
-       core. injection_zero is met. injection_glitch is not (Design notes,
-       Bench repairs and run time) and stands on the pending list.
+       core. On it the glitch first read 471 e- against 200, and the layout
+       and the bottom-plate reservoir were mended (Design notes, Injection
+       glitch on the drawn core). Both rows are met.
    * - V6
      - The mismatch bench accepted a run whose draws were all zero.
      - Low.

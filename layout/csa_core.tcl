@@ -82,7 +82,7 @@ set devices {
 # name   w   l   top  bottom
 set capacitors {
     XCL    16  16  VL   VPRE
-    XCBOT  10  10  BOT  VSS
+    XCBOT  12  12  BOT  VSS
     XCINJ  2   2   IN   BOT
 }
 
