@@ -1241,6 +1241,14 @@ injection bench adds about 2, so CI with the new noise benches should come to
 about 150 core-minutes against the 180 allowed. This is an estimate from the
 runs above; CI itself was not run.
 
+The whole of CI was then run once on a fresh clone of commit d1b0a4a, with
+the noise benches, the hold-off and the injection fix in, on an otherwise
+idle machine of 8 cores (``.ci/run`` with an empty HOME). It passed and
+printed 4388 s of user and 83 s of system time, 74.5 core-minutes in all,
+and the sign-off's spec check took 1026 s of wall time. The estimate above
+was made from runs on a loaded machine, which inflates CPU time. The
+noise_match bench alone took 78 s of CPU at tt.
+
 Mismatch at fs, 1.62 V, 0 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

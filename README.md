@@ -56,61 +56,68 @@ its working current.
 | VBD | csa_core | out | discriminator bias from the mirror |
 | VDD, VSS | every cell | supply | 1.62 to 1.98 V |
 
-The injected charge per volt of the extracted core is 61,200 e-/V at tt
-(9.81 fF, the 9.245 fF MIM capacitor with 0.56 fF of wiring from its bottom
-plate to IN), 73,700 e-/V at the high and 50,400 e-/V at the low capacitor
+The injected charge per volt of the extracted core is 61,330 e-/V at tt
+(9.83 fF, the 9.245 fF MIM capacitor with 0.58 fF of wiring from its bottom
+plate to IN), 73,780 e-/V at the high and 50,550 e-/V at the low capacitor
 corner, so 26.6 mV between INJ_HI and INJ_LO injects 1630 e- at tt. The
 datasheet lists every corner.
 
 ## Results
 
-Figures from `signoff run signoff/sweptcharge.toml`, with the core extracted
-from its layout (capacitance only) and the discriminator on its schematic, and
-from `signoff run signoff/csa_core.toml` for the core alone. Every bench also
-runs alone with `signoff sim signoff/sweptcharge.toml BENCH --corner tt`. The
-worst corner is taken over tt, ss_cold, ss_hot and ff_hot. The limits are the
-specification's.
+Figures from the CI run of commit d1b0a4a on a fresh clone (`.ci/run`, which
+runs `make check` and with it `signoff run signoff/sweptcharge.toml` and
+`signoff run signoff/csa_core.toml`), which ended in SIGNOFF PASS for both.
+The core is extracted from its layout (capacitance only) and the
+discriminator is on its schematic. Every bench also runs alone with
+`signoff sim signoff/sweptcharge.toml BENCH --corner tt`. The worst corner
+is taken over tt, ss_cold, ss_hot and ff_hot. The limits are the
+specification's, and the rows below the test mode are the project's own.
 
 | Figure | tt | Worst corner | Limit | Bench | View |
 |---|---|---|---|---|---|
 | Charge gain at 1.63 ke- | 52.9 mV/ke- | 43.3 (ss_cold) | at least 40 mV/ke- | pulse | extracted core |
 | Charge gain of the core alone | 53.2 mV/ke- | 43.4 (ss_cold) | at least 40 mV/ke- | core_pulse | extracted core |
-| Rise time 10-90% at 1.63 ke- | 19.6 ns | 21.9 (ss_hot) | at most 30 ns | pulse | extracted core |
+| Rise time 10-90% at 1.63 ke- | 19.7 ns | 21.6 (ss_hot) | at most 30 ns | pulse | extracted core |
 | Equivalent noise charge, integrated .noise estimate | 70.9 e- | 77.0 (ss_hot) | at most 90 e- | noise | extracted core |
 | Effective feedback capacitance | 2.75 fF | 3.12 (ss_cold) | at most 4 fF | loop | extracted core |
-| Time walk, 800 e- to 8 ke- | 11.9 ns | 13.7 (ss_hot) | at most 15 ns | walk | extracted core, schematic discriminator |
+| Time walk, 800 e- to 8 ke- | 11.9 ns | 13.6 (ss_hot) | at most 15 ns | walk | extracted core, schematic discriminator |
 | Return to 5% after 1.63 ke- | 441 ns | 488 (ss_cold) | at most 1000 ns | recovery | extracted core |
 | Phase margin | 83.7 deg | 82.8 (ff_hot) | at least 50 deg | loop | extracted core |
-| Supply current, IBIAS included | 37.2 uA | tt only | at most 40 uA | supply | extracted core, schematic discriminator |
+| Supply current, IBIAS included | 37.4 uA | tt only | at most 40 uA | supply | extracted core, schematic discriminator |
 | Hits for 16 x 800 e-, 16 x 1.63 ke-, false hits | 16, 16, 0 | 16, 16, 0 | 16, 16 and 0 | count | extracted core, schematic discriminator |
 | Same at 1.5 nA of detector leakage | 16, 16, 0 | 16, 16, 0 | 16, 16 and 0 | count_leak | extracted core, schematic discriminator |
 | Hits after a 1 us supply ramp, 16 x 1.63 ke- from 10 us, false hits | 16, 0 | 16, 0 | 16 and 0 | startup | extracted core, schematic discriminator |
 | Leakage loop overshoot after a 0.2 nA step | 0.004% | 0.02% (ss_hot) | at most 16% | leak_step | extracted core |
 | Leakage loop settling to 10% after that step | 119 us | 150 (ss_hot) | at most 300 us | leak_step | extracted core |
-| Return of every mismatch sample, 30 samples | 685 ns | 792 (ss_cold) | at most 1000 ns | mismatch | extracted core |
+| Return of every mismatch sample, 30 samples | 663 ns | 754 (ss_cold) | at most 1000 ns | mismatch | extracted core |
 | Hits from a zero-charge injection, every mismatch sample | 0 | 0 | 0 | mismatch | extracted core, schematic discriminator |
 | Hits from the rising and falling INJ_EN edges | 1, 0 | 1, 0 | 1 and 0 | inject | extracted core, schematic discriminator |
 | Test mode, count of 64 x 1.63 ke- and of 64 x zero charge | 64, 0 | 64, 0 | 64 and 0 | testmode | extracted core, schematic discriminator, sequencer RTL in d_cosim |
-| Model gain error against the transistors at 1.63 ke- | 2.19% | 6.07% (ss_cold) | at most 10% | model | model against extracted core |
-| Model charge gain at 1.63 ke- | 51.7 mV/ke- | 45.8 (ss_cold) | at least 40 mV/ke- | model | model |
+| Model gain error against the transistors at 1.63 ke- | 2.18% | 6.08% (ss_cold) | at most 10% | model | model against extracted core |
+| Model charge gain at 1.63 ke- | 51.8 mV/ke- | 45.8 (ss_cold) | at least 40 mV/ke- | model | model |
 | Logic bench failures, unknown outputs after reset | 0, 0 | no corners | 0 and 0 | logic | sequencer RTL with the model, Icarus |
 | Setup and hold slack, slow and fast, 5% derate | 17.15 ns, 0.082 ns | no corners | at least 0 ns | flow | stock flow, sky130hd |
 | Routing violations | 0 | no corners | 0 | flow | stock flow, sky130hd |
-| Untrimmed threshold dispersion (stretch) | 136 e- | 159 (ss_cold) | at most 100 e- | mismatch | extracted core, schematic discriminator |
+| Hits for 16 x 800 e-, 16 x 1.63 ke-, false hits, with the channel's noise | 16, 16, 0 | 16, 16, 0 | 16, 16 and 0 | count_noise | extracted core, schematic discriminator |
+| Transient noise against .noise, rms, below and above 1 MHz, rms frequency | 0.02%, 2.5%, 0.3%, 3.7% | 0.19%, 2.6%, 0.56%, 3.9% | each at most 10% | noise_match | extracted core |
+| Discriminator hold-off | 361 ns | 329 to 404 | 250 to 550 ns | holdoff | schematic discriminator |
+| HIT edges of 24 slow returns through VTH with 3.5 mV rms of noise, extra edges | 24, 0 | 24, 0 | 24 and 0 | disc_noise | schematic discriminator |
+| Glitch and net charge of a zero-charge INJ_EN edge | 96 e-, 1.0 e- | 110 e- (ff_hot), 1.1 e- | at most 200 e- and 20 e- | inject_charge | extracted core |
+| Mismatch samples whose HIT stays high after 1.63 ke- | 0 | 0 | 0 | mismatch | extracted core, schematic discriminator |
+| Untrimmed threshold dispersion (stretch) | 134 e- | 156 (ss_cold) | at most 100 e- | mismatch | extracted core, schematic discriminator |
 | Noise (stretch) | 70.9 e- | 77.0 (ss_hot) | at most 60 e- | noise | extracted core |
 
 The two stretch rows are unmet and gate nothing. Mismatch runs at tt,
-ss_cold and ss_hot. The crossing corners of the specification's ranges are
-run by `make crossings` outside CI, and their table is in the design notes.
-Every row, corner by corner, is in the datasheet's results table, and the
-datasheet's longer records (settling after power-up, dead time, leakage range,
-rate) come from `make datasheet`.
-
-The drawn core is 124.3 um x 116.0 um (14,425 um2) with 1046 fF of extracted
-wiring capacitance in all. IN carries 9.2 fF of it, 0.35 fF of which to FB,
-the amplifier node 29 fF and OUT 46 fF, half of that the follower's p-well
-against its deep n-well (`signoff extract signoff/csa_core.toml`). The layout
-is drawn by `layout/csa_core.tcl` and pictured in `doc/csa_core_layout.png`.
+ss_cold and ss_hot. The count_noise and disc_noise benches carry the
+channel's noise in transient, through equivalent sources fitted to each
+corner's .noise, and every other transient bench (count, count_leak,
+startup, inject, testmode, mismatch among them) is noiseless. The crossing
+corners of the specification's ranges are run by `make crossings` outside
+CI, and their table is in the design notes. Every row, corner by corner, is
+in the datasheet's results table, and the datasheet's longer records
+(settling after power-up, dead time, leakage range, rate) come from
+`make datasheet`. The open items are in signoff/pending, which `make check`
+prints.
 
 ## Use
 
