@@ -59,7 +59,8 @@ its working current.
 The injected charge per volt of the extracted core is 61,330 e-/V at tt
 (9.83 fF, the 9.245 fF MIM capacitor with 0.58 fF of wiring from its bottom
 plate to IN), 73,780 e-/V at the high and 50,550 e-/V at the low capacitor
-corner, so 26.6 mV between INJ_HI and INJ_LO injects 1630 e- at tt. The
+corner, so 26.6 mV between INJ_HI and INJ_LO injects 1630 e- at tt (bench
+testmode in the CI run of commit d1b0a4a named under Results). The
 datasheet lists every corner.
 
 ## Results
