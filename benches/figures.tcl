@@ -4,19 +4,27 @@
 package require Tcl 8.6
 source [file join [file dirname [info script]] measure.tcl]
 
-proc scalars {path} {
+# the lines of a written file that hold anything
+proc text_lines {path} {
     if {![file readable $path]} {
         error "$path: missing"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
-    set values [dict create]
+    set lines {}
     foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
+        if {[string trim $line] ne ""} {
+            lappend lines $line
         }
+    }
+    return $lines
+}
+
+proc scalars {path} {
+    set values [dict create]
+    foreach line [text_lines $path] {
+        set fields [regexp -all -inline {\S+} $line]
         set value [measure::parse_number [lindex $fields 1]]
         if {[llength $fields] != 2 || $value eq ""} {
             error "$path: unreadable line '$line'"
@@ -669,7 +677,7 @@ proc bench_testmode {directory} {
     set charge [scalars [file join $directory testmode_charge.txt]]
     require $charge {charge_per_volt} testmode_charge.txt
     set schedule [scalars [file join $directory testmode_schedule.txt]]
-    require $schedule {pulses half_period start_charge start_zero level_change start_width reset_release inj_lo inj_hi} testmode_schedule.txt
+    require $schedule {pulses half_period start_charge start_zero level_change start_width reset_release max_step inj_lo inj_hi} testmode_schedule.txt
     set readback [scalars [file join $directory testmode_burst.txt]]
     set names {done_charge done_zero}
     foreach burst {charge zero} {
@@ -748,7 +756,7 @@ proc bench_testmode {directory} {
 
     # Where ngspice backed up past a time that the sequencer had reached, an
     # input edge inside the span would reach the sequencer late. The span must
-    # lie within one maximum step of the burst deck (10 ns), and no input of
+    # lie within one largest step of the burst deck, and no input of
     # the sequencer but the clock, whose events are replayed in order, may
     # change inside it. The clock's edges are d_source events, which the
     # sequencer has already taken up to the time that it reached.
@@ -761,8 +769,9 @@ proc bench_testmode {directory} {
     set longest 0.0
     foreach {from to} $reversals {
         set span [expr {$from - $to}]
-        if {!($span > 0 && $span <= 10e-9)} {
-            error [format "a time reversal of the sequencer from %.10g s to %.10g s is not within one 10 ns step" $from $to]
+        if {!($span > 0 && $span <= $max_step)} {
+            error [format "a time reversal of the sequencer from %.10g s to %.10g s is not within one %.3g s step" \
+                $from $to $max_step]
         }
         foreach edge $inputs {
             if {$edge >= $to && $edge <= $from} {
@@ -818,21 +827,11 @@ proc bench_testmode {directory} {
 
 # the spans "from to", in seconds, that the sequencer's shim reported
 proc reversals {path} {
-    if {![file readable $path]} {
-        error "$path: missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set spans {}
-    foreach line [split [string trim $text] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2 || ![string is double -strict [lindex $fields 0]]
-            || ![string is double -strict [lindex $fields 1]]} {
-            error "$path: unreadable line: $line"
+    foreach line [text_lines $path] {
+        set fields [lmap field [regexp -all -inline {\S+} $line] {measure::parse_number $field}]
+        if {[llength $fields] != 2 || "" in $fields} {
+            error "$path: unreadable line '$line'"
         }
         lappend spans {*}$fields
     }

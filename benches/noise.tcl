@@ -684,36 +684,17 @@ proc noise::injection_figures {directory} {
     require $count_values vdd count_scalars.txt
     set table [measure::read_table [file join $directory inject_noise.dat] {v(hit) v(xdut.out)}]
     set t [dict get $table time]
-    set rises [pulse_starts [dict get $values first_rise] [dict get $values period] [dict get $values injections]]
-    set falls {}
-    foreach rise $rises {
-        lappend falls [expr {$rise + [dict get $values high]}]
-    }
-    if {[lindex $falls end] + [dict get $values high] > [lindex $t end]} {
+    dict with values {}
+    set rises [pulse_starts $first_rise $period $injections]
+    set falls [pulse_starts [expr {$first_rise + $high}] $period $injections]
+    if {[lindex $falls end] + $high > [lindex $t end]} {
         error "the injection record ends before the window of the last falling edge"
     }
     set edges [measure::crossings $t [dict get $table v(hit)] [expr {[dict get $count_values vdd] / 2.0}] rise]
-    set result [measure::hit_windows $edges [concat $rises $falls] [dict get $values high]]
-    set counts [dict get $result counts]
-    set extra [dict get $result false_hits]
-    set rise_hits 0
-    set fall_hits 0
-    set index 0
-    foreach count $counts {
-        if {$count > 0} {
-            if {$index < [llength $rises]} {
-                incr rise_hits
-            } else {
-                incr fall_hits
-            }
-        }
-        if {$count > 1} {
-            incr extra [expr {$count - 1}]
-        }
-        incr index
-    }
-    measure::figure inject_rise_hits $rise_hits
-    measure::figure inject_fall_hits $fall_hits
+    lassign [pulse_hits $edges [concat $rises $falls] $high] hits extra
+    set count [llength $rises]
+    measure::figure inject_rise_hits [sum [lrange $hits 0 $count-1]]
+    measure::figure inject_fall_hits [sum [lrange $hits $count end]]
     measure::figure inject_extra_edges $extra
 }
 

@@ -25,6 +25,7 @@ set start_zero [expr {$level_change + 200e-6}]
 set clock_restart [expr {$start_zero - 2e-6}]
 set stop [expr {$start_zero + $burst + 2e-6}]
 set stretch 4.5e-6
+set max_step 10e-9
 
 proc readable {path} {
     if {![file readable $path]} {
@@ -184,7 +185,7 @@ proc clock_text {} {
 
 proc burst_deck {root header netlist vvp clock vdd threshold levels} {
     global pulses half_period reset_release start_charge start_width
-    global level_change level_ramp start_zero stop
+    global level_change level_ramp start_zero stop max_step
     lassign $levels low high
     set low [format %.6f $low]
     set high [format %.6f $high]
@@ -203,6 +204,7 @@ proc burst_deck {root header netlist vvp clock vdd threshold levels} {
         append start_wave " [seconds $start] 0 [seconds [expr {$start + 0.5e-9}]] {vdd}"
         append start_wave " [seconds $end] {vdd} [seconds [expr {$end + 0.5e-9}]] 0"
     }
+    set largest_step [seconds $max_step]
     set release_end [seconds [expr {$reset_release + 0.5e-9}]]
     set ramp_end [seconds [expr {$level_change + $level_ramp}]]
     foreach name {reset_release level_change stop} {
@@ -277,7 +279,7 @@ areadback [$digital_readback] [$readback] readback
 * of the channel runs at the default of 7.
 set xtrtol=7
 save $save
-tran 5n $stop 0 10n
+tran 5n $stop 0 $largest_step
 $control
 .endc
 .end
@@ -285,7 +287,7 @@ $control
 }
 
 proc main {} {
-    global pulses half_period start_charge start_zero level_change start_width reset_release
+    global pulses half_period start_charge start_zero level_change start_width reset_release max_step
     set directory [file normalize [environment SIGNOFF_DIR]]
     set header [readable [environment SIGNOFF_HEADER]]
     set netlist [readable [environment SIGNOFF_NETLIST]]
@@ -304,7 +306,7 @@ proc main {} {
     set levels [injection_levels [dict get $charge charge_per_volt]]
 
     set handle [open testmode_schedule.txt w]
-    foreach name {pulses half_period start_charge start_zero level_change start_width reset_release} {
+    foreach name {pulses half_period start_charge start_zero level_change start_width reset_release max_step} {
         puts $handle "$name [seconds [set $name]]"
     }
     puts $handle [format "inj_lo %.6f\ninj_hi %.6f" {*}$levels]

@@ -1284,6 +1284,13 @@ that the review asks for was not built here. Every sample
 returned within 818 ns, none gave a hit on the zero-charge injection, and
 every HIT fell within 750 ns of its charge.
 
+The same run after the hold-off and the injection fix (commit 720a58c with
+the figure-script changes of the next commit, which do not touch the
+mismatch bench) gave a mean gain of 40.57 mV/ke- with a sigma of
+0.81 mV/ke-, and 7 of 30 samples under 40 mV/ke- (worst 39.02, seed 10).
+Every sample returned within 778 ns, and none gave a hit on the zero-charge
+injection or kept HIT high. The item stays on the pending list.
+
 Discriminator hold-off
 ----------------------
 

@@ -532,10 +532,11 @@ says that none does yet and which later work it belongs to.
        load's headroom, and no run combined a crossing with mismatch.
      - Medium.
      - About 50 mV more headroom.
-     - The mismatch bench was run once at that crossing with 30 samples
-       (Design notes, Mismatch at fs, 1.62 V, 0 C). Six samples fall under
-       40 mV/ke- (worst 39.28). The headroom was not changed, and the item
-       stands on the pending list.
+     - The mismatch bench was run at that crossing with 30 samples, before
+       and after the hold-off and the injection fix (Design notes, Mismatch
+       at fs, 1.62 V, 0 C). Six and then seven samples fall under
+       40 mV/ke- (worst 39.28 and 39.02). The headroom was not changed, and
+       the item stands on the pending list.
    * - V1
      - The zero-charge mismatch row counted rising HIT edges only, so a
        sample with HIT high from the start read 0 and passed.
