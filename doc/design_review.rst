@@ -583,6 +583,13 @@ says that none does yet and which later work it belongs to.
      - Name the run of every figure.
      - None needed. The README and the datasheet name the commit and
        command of each table.
+   * - V8
+     - Found after this review. The datasheet never said to set VTH again
+       when temperature or supply moves, nor that its 50 us power-up wait
+       holds for 1.63 ke- only.
+     - Medium.
+     - State both.
+     - Datasheet and README text. No bench.
 
 Review of the plan beyond the specification
 -------------------------------------------

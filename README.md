@@ -47,7 +47,7 @@ its working current.
 |---|---|---|---|
 | IN | sweptcharge, csa_core | inout | detector electrode, at the input device's VGS (0.62 to 0.70 V) |
 | HIT | sweptcharge | out | rises as OUT crosses VTH and falls a hold time (330 to 400 ns) after OUT has fallen back under VTH, full CMOS level |
-| VTH | sweptcharge | in | threshold voltage from the tester |
+| VTH | sweptcharge | in | threshold voltage from the tester, set from OUT's baseline measured at the present temperature and supply; the baseline moves with both and VTH does not, so set VTH again whenever either changes (a VTH set at 27 C and held misses 800 e- when hot and comes down into the noise when cold) |
 | INJ_EN | sweptcharge, csa_core | in | a rising edge injects Cinj x (INJ_HI - INJ_LO) of electrons, the falling edge the opposite charge |
 | INJ_HI, INJ_LO | sweptcharge, csa_core | in | injection levels from the tester, 0.3 to 1.2 V, INJ_LO never above INJ_HI by a diode drop |
 | IBIAS | sweptcharge, csa_core | in | 1 uA reference current sunk into the channel |
