@@ -7,8 +7,10 @@ document added five more cases. The first channel was then reviewed from its
 netlists and runs, the plan's reset change was reviewed by hand, and the reset
 as built (the leakage loop with its reference offset and preset) was reviewed
 by hand from the specification and a description of the change. The
-channel as built, the plan beyond the specification, and the hold-off with
-the transient-noise benches were reviewed after that. Each finding is listed
+channel as built, the plan beyond the specification, the hold-off with
+the transient-noise benches, the channel after transient noise, the plan of
+the high-rate mode and the plan of the array and the s-curve screen were
+reviewed after that. Each finding is listed
 with the failing case, its severity, the fix and the test or run that covers
 it. Findings whose covering test does not exist yet say so.
 
@@ -697,8 +699,9 @@ specification and a description of the change. Eight findings.
        of effective charge by the sixteenth pulse (estimate).
      - Medium.
      - Print the baseline shift.
-     - Not covered yet. count_noise prints no baseline shift. The count
-       still meets 16 of 16 at 800 e-.
+     - Printed, without a row: count_noise gives the largest rest shift of
+       OUT, 4.5 to 5.5 mV over the corners (results, CI run of d1b0a4a,
+       extracted core). The count still meets 16 of 16 at 800 e-.
    * - N6
      - A 40 MHz test clock with a half period of 12 cycles gives a 600 ns
        period, which HIT at 1.63 ke- overlaps.
@@ -721,3 +724,245 @@ specification and a description of the change. Eight findings.
 Checked and found sound by the reviewer: the hold time's arithmetic, the
 supply, headroom at the timer, the clear against the keeper, start-up, the
 walk, the Rice estimate, the test mode at 20 MHz and the two-pulse row.
+
+Review of the channel after transient noise
+-------------------------------------------
+
+The channel as landed with transient noise (commit f5815ec) was reviewed by
+one reviewer who had no part in it, from its netlists, benches and records:
+a CI run on a fresh clone, the inject and count records of that run, runs
+outside CI of the project's benches at other seeds of the tones and at two
+crossing corners (16, 16 and 0 in each), and a long record at rest compared
+with the Rice formula. Seven findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The falling-edge print of count_noise (0 of 64 at ss_cold) cannot
+       see the rebound: INJ_EN is high for 600 ns, HIT after 1.63 ke- lasts
+       longer, and the hold-off keeps HIT high across the rebound. Without
+       noise the rebound is 5.6 mV at tt and 0.9 to 1.8 mV at the other
+       corners. A longer INJ_EN, or an s-curve at lower charge, meets it.
+     - Medium.
+     - The inject bench prints the rebound peak, at most 2 mV at every
+       corner, and falling edges are counted with INJ_EN held longer than
+       HIT.
+     - Not covered yet. It belongs to the rebound work (D5, B1).
+   * - E2
+     - At fs, 1.62 V, 0 C, 7 of 30 mismatch samples have a gain under
+       40 mV/ke- (worst 39.02), a miss of the specification inside its
+       ranges.
+     - High: a row of the specification.
+     - The extra headroom of the amplifier's load (D8).
+     - The 30 samples at that crossing were rerun and recorded (Design
+       notes, Mismatch at fs, 1.62 V, 0 C). The headroom is not built, no
+       attempt at it is recorded yet, and the item is on the pending list.
+   * - E3
+     - The Rice estimate of noise hits is an upper bound: the transient
+       sources stop at 100 MHz (rms frequency about 14 MHz against about
+       21 MHz from .noise up to 1 GHz), and the hold-off and the
+       discriminator's bandwidth give fewer HIT edges than OUT has
+       crossings. No run says by how much.
+     - Low: the estimate errs on the safe side.
+     - Count HIT edges at rest at a threshold where the rate can be
+       measured, beside the Rice estimate, and say in the datasheet which
+       figure it gives.
+     - Not covered yet. It belongs to the threshold work.
+   * - E4
+     - The hold time is 329 to 404 ns over the corners (row hold_time) and
+       rests on one PMOS unit and a four-device stack (N1, about 9% rms by
+       estimate). No mismatch sample prints it, and the high-rate mode will
+       shorten it.
+     - Medium.
+     - Each mismatch sample prints its hold time, with a row on the window
+       that chatter and the dead time need.
+     - Not covered yet, as N1.
+   * - E5
+     - The hold-off sets a floor under the dead time: at 1.63 ke- the dead
+       time is 686 to 791 ns (datasheet, dead time) against a return of 439
+       to 488 ns (results). A mode that only triples Iex keeps the whole
+       hold-off.
+     - Medium, for rate.
+     - The mode shortens the hold-off in proportion to Iex.
+     - Not covered yet. It belongs to the high-rate mode, with a dead time
+       at 1.63 ke- of at most 400 ns in the mode at every corner.
+   * - E6
+     - Under the sign-off every corner runs with seed 1, and the seed option
+       moves only the mismatch draws, so every corner's count with noise
+       uses the same phases of the tones. Other seeds, run outside CI for the
+       review, gave the same counts.
+     - Low.
+     - The datasheet says that each corner's count with noise is one draw
+       of the tones.
+     - The datasheet, Counting with noise, says so. No test needed.
+   * - E7
+     - The entry of N5 said that count_noise prints no baseline shift,
+       while it prints rest_shift_mv.
+     - Low.
+     - Mend the entry.
+     - N5 mended. No test needed.
+
+Review of the plan of the high-rate mode
+----------------------------------------
+
+The rebound and the high-rate mode of the plan (sweptcharge architecture,
+Beyond the specification, Rate, start-up and modes) and their work order
+were reviewed by one reviewer who had no part in them, by reading and by
+hand, looking for failures at limits, errors and mode changes. Each fault
+was fixed in the plan. The mode is not built, so no test covers these
+findings yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - H1
+     - The matching leg. The mode's extra rest current depends on the rest
+       drop, which runs 6.9 to 26.4 mV over the 30 mismatch samples, so a
+       channel needs 50 to 126% of a nominal leg. Leaving the mode after
+       settling in it lifts OUT by about 184 e- for a 30% error at tt, past
+       the threshold in the worst samples. A leg that shares the leakage
+       source adds 6.3 nA at 10 nA, and a short noiseless count at 1 nA
+       passes even with no leg.
+     - High.
+     - The leg is a fixed current from the Iex chain, and a boost started
+       by the pin's edge settles what remains.
+     - Not covered yet. Planned: rest shift at most 50 e- 5 us after each
+       change, from the other mode's settled point, at 0.1, 1 and 10 nA,
+       every corner and the 30 mismatch samples, with a planted leg fault.
+   * - H2
+     - Gain and threshold in the mode. Three times Iex removes more charge
+       during the rise, which takes ss_cold under the specification's gain
+       by the model's poles, and a VTH set in one mode is wrong in the
+       other. The rebound limit was derived for the normal mode, and in the
+       mode HIT is short enough that the falling edge always shows.
+     - High.
+     - Gain, walk and ENC rows in the mode; VTH set per mode and changed
+       with the pin; the rebound limit and falling-edge rows in the mode.
+     - Not covered yet. Planned: those rows in the mode at every corner.
+   * - H3
+     - The loop in the mode is three times slower, and a leakage step too
+       small to lift OUT over VTH (about 0.46 nA normal, 1.4 nA in the
+       mode) never starts the boost: +1 nA in the mode sits near the
+       threshold, firing on noise, for 150 us or more.
+     - High.
+     - The loop's transconductor scales with the mode; start-up, step and
+       rate rows run in both modes; a step inside that band recovers within
+       a stated time.
+     - Not covered yet. Planned: rows in both modes, with steps of +0.3 nA
+       (normal) and +1 nA (mode).
+   * - H4
+     - The change itself. Rows that count only from 5 us after it miss a
+       pulse in the first microsecond, and a pin edge coupling 36 aF into
+       IN is a hit. At 1 MHz a pulse falls within 1 us of a change most of
+       the time, and an array switches all its channels at once.
+     - Medium.
+     - Pulses 0.2 us before, at, and 0.2 and 0.5 us after the change give
+       one HIT edge each; false hits are counted from the change; a mode
+       edge puts at most 100 e- on a held input.
+     - Not covered yet. Planned: rows of the mode-change bench.
+   * - H5
+     - The Poisson row. In the mode the paralysable and non-paralysable
+       counts differ by only 3 to 4% at 1 MHz, so a total within 10% cannot
+       fail, and a continuous reset stops counting once the mean signal
+       current reaches Iex, where a paralysable curve still predicts a
+       count.
+     - Medium.
+     - Compare arrival by arrival, with noise, where the rate times the
+       dead time is about 1, and state the rate at which counting stops.
+     - Not covered yet. Planned: no HIT edge without an arrival, and
+       disagreements only within 25 ns of the dead-time boundary.
+
+Review of the plan of the array and the s-curve screen
+------------------------------------------------------
+
+The array and the production screen by s-curves of the plan (sweptcharge
+architecture, Beyond the specification, parts 3 and 4), with the array's
+draft work order, were reviewed by one reviewer who had no part in them, by
+reading and by hand, looking for failures in ordinary operation and against
+the budgets. Each fault was fixed in the plan. Neither part is built, so no
+test covers these findings yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - A1
+     - S-curve rows decided by chance and by method. Seven levels of 64
+       give the width to about 8.5%, so a perfect channel misses a 15% row
+       on a fixed share of seeds; noise crossings near the threshold read
+       the 50% point low and the width narrow; 448 noisy injections take
+       about 45 minutes in one transient; and the model's noise crosses its
+       mean far faster than the transient sources.
+     - High.
+     - Judge the transistor s-curve against the model's (5,000 injections)
+       within three printed standard errors; four levels at 1 and 1.5
+       sigma; the model's noise with the sources' rms frequency within 10%.
+     - Not covered yet. Planned: s-curve rows at tt and a row on the
+       model's noise spectrum.
+   * - A2
+     - No scale on a real die: the charge per volt comes from a held copy
+       in simulation, the corners move it by -18% to +20%, so a die's ENC
+       and gain read wrong by as much, and the glitch adds up to about
+       19 e- at 400 e-.
+     - High, for the screen.
+     - Calibrate the MIM on the tester from the INJ_HI current of a fast
+       burst into the reservoir of the same MIM; prefer figures that Cinj
+       cancels; bisect the trip charge on the injection path; injected and
+       detector 400 e- peaks within 5%.
+     - Not covered yet. Planned: a calibration row at every corner and the
+       peak row.
+   * - A3
+     - Noiseless crosstalk rows at the nominal threshold pass up to about
+       400 e-, while 8 ke- gives a neighbour about 190 e- through 10 fF,
+       which fires low-threshold neighbours with noise; 18 aF from HIT to
+       an IN passes every noiseless row; a test mode that injects all
+       channels at once never sees crosstalk; and channels on one seed run
+       their noise in lockstep.
+     - High.
+     - A neighbour margin of 400 e- less 3.1 sigma of noise and 3 sigma of
+       threshold at 1.63 ke-, with the fraction and false-hit rate printed
+       at 8 ke-; at most 5 aF from full-swing nets to IN, FB and the Cinj
+       top plate; noise in every channel with its own draw; one channel
+       injected while the others count.
+     - Not covered yet. Planned: margin rows and an extraction check of the
+       coupling.
+   * - A4
+     - MASK with the front-end off leaves IN floating: the leakage pulls it
+       to about -0.4 V, each photon on it lands on the neighbours as a
+       step (about 470 e- at 8 ke-), and unmasking lifts IN by about 1 V
+       into them. The draft pulsed only unmasked channels.
+     - High.
+     - MASK holds IN at its working level through about 50 kOhm or less.
+     - Not covered yet. Planned: rows with a channel masked, its IN within
+       50 mV, 8 ke- on it within the neighbours' margin, and mask and
+       unmask with no hit and baselines back within 50 e-.
+   * - A5
+     - Area and OUT's load. A channel keeps its VBP filter, loop filter,
+       reservoir and matching areas, about 2,000 to 2,400 um2 at three
+       times today's packing, and ten times the area of the two pairs on
+       OUT adds about 0.4 pF and takes 35 to 40 degrees off the phase
+       margin, under its row.
+     - Medium.
+     - Area reported per block as a target, not a gate, until a floor plan
+       exists; matching bought with area only off OUT; OUT's load at most
+       about 0.15 pF.
+     - Not covered yet for the array. Planned: the phase-margin row on the
+       array and the area table.
